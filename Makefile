@@ -1,0 +1,44 @@
+# plisk build
+
+PYTHON ?= .venv/bin/python
+PLISK ?= .venv/bin/plisk
+CELLS := plk_bias_1 plk_cmlbuf_1
+
+# Run a step and print its wall time
+define timed
+@begin=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s, exit $$status"; exit $$status
+endef
+
+.PHONY: all cells test pytest signoff corners char block clean
+
+all: cells
+
+$(PLISK): pyproject.toml
+	python3 -m venv --system-site-packages .venv
+	.venv/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+cells: $(PLISK)
+	$(call timed,netlists and layouts,$(PLISK) build $(CELLS))
+
+test: all
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+
+pytest: $(PLISK)
+	$(call timed,pytest,$(PYTHON) -m pytest -q)
+
+signoff: $(PLISK)
+	$(call timed,signoff run,$(PLISK) check --all)
+
+char:
+	$(PLISK) char --corner typ,slow
+
+block:
+	$(PLISK) block demo
+
+corners:
+	@echo "make corners: not built yet (step 5 of the order of work)" >&2; exit 3
+
+clean:
+	rm -rf build

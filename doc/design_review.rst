@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+The plan of the library was read twice before any cell was drawn. The first
+reading, with ngspice runs on the kit's models and ideal resistors, found R1 to
+R9. The second reading, from the plan and the specification alone, found S1 to
+S4. This table tracks each finding to the test or run that covers it in this
+repository. A finding is open where that test or run is not built yet, and each
+open finding has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sized at the highest density that headroom allows, a pair has a gain
+       gm R_L of about 1 at the slow corner, and a chain of buffers loses its
+       swing.
+     - blocker
+     - Size by gain first (pair gm R_L at least 1.4 at slow and 95% steering,
+       quad gm R_L at least 2 at half the tail), then headroom, then fT. Judge
+       every swing after four buffers, add a ten-buffer chain row.
+     - The density picker and its tests (``plisk/density.py``), the
+       ten-buffer chain bench on the schematics (``benches/chain10.sp``).
+       Open: the spec rows with ``plk_c2d_1`` at the head of the chain.
+   * - R2
+     - The divider cannot self-oscillate at 3 GHz at the slow corner, and the
+       zero crossings of a decaying ring still read a frequency.
+     - blocker
+     - Size the quad for a quarter-tail gm R_L above 1.3, bind the row at
+       1.5 GHz with a swing row, report a frequency only while the swing holds.
+     - Open: the divider bench comes with ``plk_cmllat_1``.
+   * - R3
+     - A two-device replica holds its tail at a higher drain voltage than the
+       latch's, so the latch tail is 10 to 15% short at slow.
+     - major
+     - The replica copies the latch's three-device stack, and every
+       two-device cell has an always-on series device.
+     - ``plk_bias_1`` and ``plk_cmlbuf_1`` schematics, with the buffer tail
+       against the replica's in ``benches/chain10.sp``. Open: the latch and
+       the headroom bench.
+   * - R4
+     - The swing and tail windows closed only in a narrow band of k.
+     - major
+     - The upper bounds of the specification moved up, the lower bounds are
+       judged after a chain.
+     - The tail rows of ``plk_bias_1`` and ``plk_cmlbuf_1`` in
+       ``signoff run``. Open: the swing rows and ``make corners``.
+   * - R5
+     - A bounding box of pSD would put p+ over every NMOS.
+     - major
+     - The kit edge table records merged bands per cell, and the frame check
+       allows no pSD over the NMOS band.
+     - ``kit/measure_edges.py``, ``plisk/frame.py`` and their tests, with a
+       single-band pSD case that must fail.
+   * - R6
+     - The static rail drop moves every tail current by about 7% at slow.
+     - major
+     - Liberty carries the static current as leakage, and the demo block
+       bounds the VSS difference between ``plk_bias_1`` and any tail to 2 mV.
+     - Open: the demo block.
+   * - R7
+     - The line driver's far-end swing could never fail on an open line.
+     - minor
+     - The row is measured for a 1010 pattern at 2 Gb/s.
+     - Open: ``plk_lsdrv_2``.
+   * - R8
+     - The CI budget did not close for characterisation or on two cores.
+     - major
+     - Characterisation runs beside the demo block, with smaller CML tables,
+       and CI prints the wall time of every step.
+     - The step times that ``.ci/run`` prints. Open: characterisation.
+   * - R9
+     - The 15 ps buffer delay stretch row was out of reach.
+     - minor
+     - The stretch row is 20 ps and gates nothing.
+     - Open: the buffer delay needs ``plk_c2d_1`` at the head of its chain.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A CMOS net routed beside one half of a CML pair couples a dip of
+       about 0.3 V into it, and 25 fF onto VBN moves every tail current.
+     - major
+     - Route each pair side by side, keep CMOS nets and VBN apart, and
+       simulate the routed CML path with extracted coupling at both corners.
+     - Open: the demo block.
+   * - S2
+     - With one unit tail on VBN the bias loop has a quarter of the bench's
+       capacitance, and less phase margin.
+     - major
+     - Bench power-up and a supply step with one unit tail and no wire, and
+       state the allowed range of tails.
+     - ``benches/plk_bias_1_light.sp``.
+   * - S3
+     - The constant CML current in the Metal1 rails is never checked for
+       electromigration.
+     - major
+     - Check rail and via currents of the routed block against the kit's
+       current-density limits, and state the allowed CML current per rail span.
+     - Open: the demo block.
+   * - S4
+     - The plan allowed CI 120 minutes, twice the required 60.
+     - minor
+     - CI must end within 60 minutes, with the core count stated.
+     - The step times that ``.ci/run`` prints. Open: the budget on two cores
+       with all eleven cells.

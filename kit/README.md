@@ -1,0 +1,83 @@
+# Kit tables
+
+Each table in this folder is measured from the IHP SG13G2 kit under `$PDK_ROOT` and is committed with the script that writes it. Do not edit a table. Run its script again instead.
+
+## Row frame edges
+
+`edges.csv` holds the row frame of every cell in `sg13g2_stdcell.gds`. Each layer is merged per cell and split into bands, which are the disjoint y intervals of the merged region. A band records its x extent relative to the cell's left and right boundary, taken from prBoundary (189/4) or, where a cell has none, from its size in the kit's LEF. A band is marked `whole` when it fills its own bounding rectangle, so a notched band is never mistaken for a box.
+
+| Layer | GDS | Zone | What is recorded |
+|---|---|---|---|
+| NWell | 31/0 | cell | every band of the cell |
+| pSD | 14/0 | cell | every band of the cell |
+| Metal1 | 8/0 | VSS, VDD | the bands that cover the whole cell width (the rails) |
+| Activ | 1/0 | VSS, VDD | the part under each rail |
+| nSD | 7/0 | VSS, VDD | the part under each rail |
+
+To measure the kit again, run the script from the repository root. It prints each statement below with the number of cells that bear it out.
+
+```
+python kit/measure_edges.py
+```
+
+`tests/test_frame.py` measures the kit again and fails when the result differs from the committed table, or when `PDK_ROOT` is not set.
+
+### Results
+
+These figures come from `python kit/measure_edges.py` on the GDS whose sha256 is given in the table's header. Every count is out of 84 cells.
+
+| Statement | Cells | Result |
+|---|---|---|
+| NWell reaches y = 4.17 um | 84 | holds |
+| NWell bottom is at y = 1.75 um | 72 | holds, the other 12 lie at 1.595 (1), 1.615 (1), 1.62 (1), 1.65 (4), 1.67 (1) and 1.74 um (4) |
+| NWell bottom is at y = 1.75 um at both abutment edges | 84 | holds |
+| NWell overhangs each side by 0.24 um | 79 | differs, `nor2b_1` and `nor2b_2` overhang 0.27 um on the left, `o21ai_1` 0.29 um on the right, `dlhq_1` 0.25 and 0.30 um, `slgcp_1` 0.30 um on both sides |
+| pSD is two bands | 84 | holds |
+| The lower pSD band is y = -0.18 to 0.18 um | 84 | holds |
+| The upper pSD band reaches y = 3.60 um | 84 | holds |
+| The upper pSD band starts at 1.60 or 1.76 um | 73 | differs, it starts at 1.76 um in 72 cells and at 1.60, 1.625, 1.63, 1.66 (6), 1.68 and 1.75 um (2) in the others |
+| The upper pSD band starts 0.01 um above the NWell bottom | 81 | differs, 0.005 um above it in `dlhq_1` and 0.08 um below it in `dfrbp_1` and `dfrbpq_1` (1.66 against 1.74 um) |
+| No pSD lies between y = 0.18 and 1.75 um | 74 | differs in the 10 cells whose upper pSD band starts below 1.75 um (0.10 to 0.47 um2 each) |
+| No pSD lies above y = 0.18 um outside NWell | 77 | differs in `dfrbp_1`, `dfrbp_2`, `dfrbpq_1`, `dfrbpq_2`, `dllr_1`, `sdfrbp_2` and `sdfrbpq_2`, where the lower pSD edge runs below a local NWell step (0.005 to 0.45 um2 each) |
+| The VSS and VDD rails are 0.44 um wide, centred on y = 0 and 3.78 um | 84 | holds, `nor3_2` has its VSS rail 5 nm past its right boundary |
+| A substrate tie (Activ in pSD) lies under the VSS rail | 84 | holds |
+| An NWell tie (Activ in NWell, outside pSD) lies under the VDD rail | 84 | holds |
+| No nSD lies under either rail | 84 | holds |
+
+Note that every departure from the main figures sits inside the cell. At the abutment edges, NWell starts at 1.75 um in all 84 cells.
+
+## Frame check
+
+`plisk/frame.py` measures a plisk cell in the same way and holds it to the main figures of the table. The main figure is the value that the most kit cells share, and the table is rejected when two values are equally common. You get those figures from `frame.kit_frame()`, which the layout generator uses to draw the frame.
+
+| Figure | Field of `kit_frame()` | Value (um) |
+|---|---|---|
+| Row height | `row_height` | 3.78 |
+| Site width | `site_width` | 0.48 |
+| NWell bottom | `nwell_bottom` | 1.75 |
+| NWell top | `nwell_top` | 4.17 |
+| NWell overhang, each side | `nwell_overhang` | 0.24 |
+| pSD tie band | `psd_tie_band` | -0.18 to 0.18 |
+| pSD PMOS band | `psd_pmos_band_bottom`, `psd_pmos_band_top` | 1.76 to 3.60 |
+| pSD overhang, each side | `psd_overhang` | 0.07 |
+| Rail width | `rail_width` | 0.44 |
+| Rail centres | `vss_rail_centre`, `vdd_rail_centre` | 0 and 3.78 |
+| Substrate tie Activ | `substrate_tie_band` | -0.15 to 0.15 |
+| NWell tie Activ | `nwell_tie_band` | 3.63 to 3.93 |
+
+To check one cell, run the following. It prints one line for each failure and exits with status 1, or prints `frame holds` and exits with status 0.
+
+```
+python -m plisk.frame build/gds/plk_cmlbuf_1.gds plk_cmlbuf_1
+```
+
+A cell passes when all of the following hold:
+
+- prBoundary starts at the origin, is exactly 3.78 um high and is a whole number of 0.48 um sites wide.
+- NWell is one rectangle, with its bottom, top and overhangs at the main figures.
+- pSD is the two bands of the table, each one rectangle with its edges and overhangs at the main figures.
+- No pSD lies between 0.185 um (the tie band top plus the edge tolerance) and the NWell bottom, over any x.
+- Each Metal1 rail covers the whole cell width with the main width and centre, and ends at the boundary.
+- Activ inside pSD lies under the VSS rail, and Activ inside NWell and outside pSD lies under the VDD rail.
+
+Every edge, width and centre may differ from the main figure by at most 5 nm (`EDGE_TOLERANCE`). The cell's height and width must sit exactly on the row and site grid (`GRID_TOLERANCE`, 0 um). A missing or unreadable GDS, a GDS without the cell, a cell without prBoundary and a missing or unparsed table each fail the check. The kit's own `sg13g2_inv_1` holds the frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole.
