@@ -4,6 +4,9 @@ PYTHON ?= .venv/bin/python
 PLISK ?= .venv/bin/plisk
 CELLS := plk_bias_1 plk_cmlbuf_1
 
+# The kit's .spiceinit loads its models through PDK
+export PDK := ihp-sg13g2
+
 # Run a step and print its wall time
 define timed
 @begin=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s, exit $$status"; exit $$status

@@ -81,3 +81,56 @@ A cell passes when all of the following hold:
 - Activ inside pSD lies under the VSS rail, and Activ inside NWell and outside pSD lies under the VDD rail.
 
 Every edge, width and centre may differ from the main figure by at most 5 nm (`EDGE_TOLERANCE`). The cell's height and width must sit exactly on the row and site grid (`GRID_TOLERANCE`, 0 um). A missing or unreadable GDS, a GDS without the cell, a cell without prBoundary and a missing or unparsed table each fail the check. The kit's own `sg13g2_inv_1` holds the frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole.
+
+## Densities
+
+`densities.toml` holds the current density of each position in a CML stack. It is derived from an ngspice sweep of one `sg13_lv_nmos` (W = 1 um, L = 0.13 um) at both corners, and it is written with the scripts `plisk/sweep.py` and `plisk/density.py`. Run the command below from the repository root. It runs one single-threaded ngspice per corner in `build/sweep/typ` and `build/sweep/slow`, prints its progress and rewrites the table in about 15 s.
+
+```
+python -m plisk.sweep
+```
+
+A density is the tail current per um of width of one device, which is the current that the device carries when it is fully switched. You size a device as W = I_tail / density. A balanced pair carries half of that in each device, and the quad at self-oscillation a quarter.
+
+### Sweep
+
+Each position is swept at 33 densities from 0.00125 to 0.32 mA/um in quarter-octave steps, so that half and a quarter of every candidate lie on the grid. The candidates are the 25 densities from 0.005 mA/um up. An ideal current forces each point. Where the gate is fixed, the source finds its own level. Where the source is fixed, a bounded servo drives the gate until the drain sits at its level. The body is at 0 V, so VGS includes body effect. The swing is k VDD with k = 0.3, and the tail drain is at 0.20 V (typ) and 0.19 V (slow).
+
+| Position | Gate | Drain | Source |
+|---|---|---|---|
+| `pair` (switching and data pair) | VDD | VDD - swing/2 | free |
+| `quad` (latching quad) | VDD | VDD - swing | free |
+| `clock` (clock pair, up to 0.16 mA/um) | servo | tail drain + 0.1 V | tail drain |
+| `tail` | servo | tail drain | 0 V |
+
+The sweep records VGS, VTH, gm, gds and Cgg at every point. Cgg is taken from the gate current of a 1 MHz AC run, and fT = gm / (2 pi Cgg). For the pair it also records the share of an ideal tail that the on device takes with its gates at VDD and VDD - 0.25 V. The parser rejects a results file with a missing, repeated, unparsed or non-finite entry, a fixed terminal more than 1 mV from its level, or a current more than 2% from its target.
+
+### Rules
+
+The picker applies the rules below in order at the slow corner, and then keeps the density with the highest fT at typ. If no density passes a rule, it stops with an error that names the rule.
+
+| Position | Gain | Headroom |
+|---|---|---|
+| `pair` | gm R_L >= 1.4 at half the tail, and at least 95% steering | VGS <= VDD - 0.19 V - 0.1 V |
+| `quad` | gm R_L >= 2 at half the tail, and > 1.3 at a quarter | VGS <= VDD - 0.19 V - 0.1 V |
+| `clock` | | VGS - VTH <= what the pair and quad leave above the tail drain |
+| `tail` | | VGS - VTH <= 0.19 V |
+
+gm R_L is taken from gm/ID, as gm/ID × swing / 2 at half the tail and gm/ID × swing / 4 at a quarter, where gm/ID is read at the current that each device carries. The 0.1 V kept across the clock pair is 3 kT/q at 125 C, where a weak-inversion drain current is within 5% of saturation.
+
+### Results
+
+These figures come from `python -m plisk.sweep`. VGS and gm R_L are at slow, fT at typ.
+
+| Position | Density (mA/um) | Deciding rule | VGS slow (V) | VGS typ (V) | gm R_L | fT typ (GHz) |
+|---|---|---|---|---|---|---|
+| `pair` | 0.0283 | steering, 95.7% | 0.709 | 0.706 | 1.60 | 23.8 |
+| `quad` | 0.0100 | gm R_L at a quarter of the tail, 1.33 | 0.627 | 0.634 | 2.22 at half | 12.2 |
+| `clock` | 0.0119 | VGS - VTH of 0.166 V in 0.181 V | 0.654 | 0.638 | | 11.0 |
+| `tail` | 0.0168 | VGS - VTH of 0.172 V in 0.19 V | 0.639 | 0.623 | | 16.4 |
+
+Note that the pair's gain alone would allow 0.040 mA/um (gm R_L 1.42), and that the steering rule holds it to 0.028 mA/um. The quad is therefore 2.8 times as wide as the pair.
+
+### Tests
+
+`tests/test_density.py` holds the picker to each limit from both sides on synthetic sweeps and checks that the committed runs in `tests/cases/sweep/` give this table. `tests/test_sweep.py` checks the parser on broken copies of those runs. It also runs the typ sweep and compares fT of the pair at 0.04 mA/um with gm / (2 pi Cgg) from the raw results and with the frequency where |i_d / i_g| crosses 1 in a separate AC run (29.2 and 32.9 GHz). The two must agree within 20%. When you rewrite the table, copy `build/sweep/typ/results.txt` and `build/sweep/slow/results.txt` to `tests/cases/sweep/typ.txt` and `slow.txt`.
