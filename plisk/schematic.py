@@ -1,6 +1,7 @@
 """Netlists from the xschem schematics."""
 
 import os
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -33,13 +34,12 @@ def netlist(cell, out_dir=None):
     command = [
         "xschem", "-n", "-s", "-q", "-x",
         "--rcfile", str(kit.xschemrc()),
-        "--tcl", "set undo_type memory; set top_subckt 1; set spiceprefix 1",
+        "--tcl", "set undo_type memory; set top_is_subckt 1; set spiceprefix 1",
         "-o", str(out_dir), "-N", target.name, str(source),
     ]
     result = subprocess.run(command, cwd=out_dir, env=env, capture_output=True, text=True, timeout=120)
     if result.returncode or not target.is_file():
         raise NetlistError(f"{cell}: xschem exited {result.returncode} with no netlist\n{result.stderr[-2000:]}")
-    text = target.read_text()
-    if f".subckt {cell}" not in text.lower().replace(".SUBCKT", ".subckt"):
+    if not re.search(rf"^\.subckt\s+{cell}\s", target.read_text(), re.I | re.M):
         raise NetlistError(f"{cell}: the netlist holds no .subckt {cell}")
     return target
