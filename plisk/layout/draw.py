@@ -1,0 +1,293 @@
+"""Drawing on the row frame"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .rules import RULES, CONT, CONT_PITCH, diffusion_contacts, finger_pitch, gate_contacts
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "SalBlock": (28, 0),
+    "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+    "prBoundary": (189, 4),
+}
+
+VIA = RULES["V1.a"]
+VIA_PAD_WIDE = VIA + 2 * RULES["V1.c"]
+VIA_PAD_LONG = VIA + 2 * RULES["V1.c1"]
+TRACK = RULES["M2.a"]
+TRACK_PITCH = RULES["M2.a"] + RULES["M2.b"]
+SITE = 480
+
+
+def um(value):
+    return round(value * 1000)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((round(x1), round(x2)))
+        y1, y2 = sorted((round(y1), round(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(round(x), round(y))))
+
+    def contact(self, x, y):
+        half = CONT // 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+
+    def via(self, x, y, vertical=True):
+        """Via1 with its Metal1 pad, endcaps along the Metal1 direction."""
+        half = VIA // 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        wide, long = VIA_PAD_WIDE // 2, VIA_PAD_LONG // 2
+        if vertical:
+            self.box("Metal1", x - wide, y - long, x + wide, y + long)
+        else:
+            self.box("Metal1", x - long, y - wide, x + long, y + wide)
+
+    def track(self, y, x1, x2):
+        """Horizontal Metal2 between two via centres, with the endcap past each."""
+        reach = VIA // 2 + RULES["M2.c1"]
+        self.box("Metal2", min(x1, x2) - reach, y - TRACK // 2, max(x1, x2) + reach, y + TRACK // 2)
+
+    def pin(self, net, layer, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        self.box(f"{layer}.pin", x1, y1, x2, y2)
+        self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+@dataclass
+class Frame:
+    height: int
+    rail: int
+    nwell_bottom: int
+    nwell_top: int
+    nwell_overhang: int
+    psd_tie: tuple
+    psd_pmos: tuple
+    psd_overhang: int
+    substrate_tie: tuple
+    nwell_tie: tuple
+
+
+def kit_frame():
+    from ..frame import kit_frame as measured
+    frame = measured()
+    return Frame(
+        height=um(frame.row_height),
+        rail=um(frame.rail_width),
+        nwell_bottom=um(frame.nwell_bottom),
+        nwell_top=um(frame.nwell_top),
+        nwell_overhang=um(frame.nwell_overhang),
+        psd_tie=tuple(um(value) for value in frame.psd_tie_band),
+        psd_pmos=(um(frame.psd_pmos_band_bottom), um(frame.psd_pmos_band_top)),
+        psd_overhang=um(frame.psd_overhang),
+        substrate_tie=tuple(um(value) for value in frame.substrate_tie_band),
+        nwell_tie=tuple(um(value) for value in frame.nwell_tie_band),
+    )
+
+
+def draw_frame(canvas, frame, width):
+    height = frame.height
+    canvas.box("prBoundary", 0, 0, width, height)
+
+    # Draw rails and their pins
+    half = frame.rail // 2
+    canvas.pin("VSS", "Metal1", 0, -half, width, half)
+    canvas.pin("VDD", "Metal1", 0, height - half, width, height + half)
+
+    # Draw wells and implant bands
+    canvas.box("NWell", -frame.nwell_overhang, frame.nwell_bottom, width + frame.nwell_overhang, frame.nwell_top)
+    canvas.box("pSD", -frame.psd_overhang, frame.psd_tie[0], width + frame.psd_overhang, frame.psd_tie[1])
+    canvas.box("pSD", -frame.psd_overhang, frame.psd_pmos[0], width + frame.psd_overhang, frame.psd_pmos[1])
+
+    # Tie substrate and NWell under the rails, one contact a site
+    for bottom, top in (frame.substrate_tie, frame.nwell_tie):
+        canvas.box("Activ", 0, bottom, width, top)
+        for site in range(width // SITE):
+            canvas.contact(site * SITE + SITE // 2, (bottom + top) // 2)
+
+
+class FingerRow:
+    """MOS fingers in pairs, each pair sharing the drain under a poly bridge.
+
+    Units alternate through `units`, a list of (gate net, inner net). Columns between units carry `outer`.
+    For an NMOS row the Activ starts at `base` and the gates are joined above it. A PMOS row is the mirror image,
+    with the Activ ending at `base` and the gates joined below it.
+    """
+
+    TRACKS = (165, 575)
+
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False):
+        self.canvas = canvas
+        self.length = length
+        self.finger = finger
+        self.units = units
+        self.outer = outer
+        self.base = base
+        self.floor = floor
+        self.sign = -1 if mirror else 1
+        self.pitch = finger_pitch(length)
+        self.columns = [x + CONT // 2 + RULES["Cnt.c"] + index * self.pitch for index in range(2 * len(units) + 1)]
+        self.left = self.columns[0] - CONT // 2 - RULES["Cnt.c"]
+        self.right = self.columns[-1] + CONT // 2 + RULES["Cnt.c"]
+        self.sd_contacts = diffusion_contacts(finger)
+        self.gate_contacts = gate_contacts(length)
+        span = self.sd_contacts * CONT_PITCH - RULES["Cnt.b"]
+        self.contact_low = (finger - span) // 10 * 5
+        self.contact_high = self.contact_low + span
+        if self.sd_contacts == 0:
+            raise ValueError(f"a finger of {finger} nm holds no contact")
+        self.draw()
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def box(self, layer, x1, local1, x2, local2):
+        self.canvas.box(layer, x1, self.y(local1), x2, self.y(local2))
+
+    @property
+    def column_start(self):
+        """Local y where column Metal1 starts, long enough for M1.d and clear of the rail."""
+        shortest = -(-RULES["M1.d"] // CONT // 5) * 5
+        return max(min(self.contact_low - RULES["M1.c1"], self.column_end - shortest), self.floor)
+
+    @property
+    def column_end(self):
+        """Local y that no column Metal1 passes under a bridge."""
+        return self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
+
+    @property
+    def gate_row(self):
+        """Local y of the gate contacts' centre, with M1.b between the bridge Metal1 and the drain column."""
+        return self.column_end + RULES["M1.b"] + RULES["M1.c1"] + CONT // 2
+
+    def draw(self):
+        finger, length = self.finger, self.length
+        contact_bottom = self.gate_row - CONT // 2
+
+        # Draw diffusion
+        self.box("Activ", self.left, 0, self.right, finger)
+
+        # Draw gates and their bridges
+        for column in self.columns[:-1]:
+            gate = column + self.pitch // 2 - length // 2
+            self.box("GatPoly", gate, -RULES["Gat.c"], gate + length, contact_bottom - RULES["Cnt.d"])
+        for index in range(len(self.units)):
+            centre = self.columns[2 * index + 1]
+            reach = length + RULES["Cnt.f"] + CONT // 2
+            self.box("GatPoly", centre - reach, contact_bottom - RULES["Cnt.d"],
+                     centre + reach, contact_bottom + CONT + RULES["Cnt.d"])
+            span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
+            for number in range(self.gate_contacts):
+                x = centre - span // 2 + CONT // 2 + number * CONT_PITCH
+                self.canvas.contact(x, self.y(self.gate_row))
+            self.box("Metal1", centre - span // 2, contact_bottom - RULES["M1.c1"],
+                     centre + span // 2, contact_bottom + CONT + RULES["M1.c1"])
+
+        # Draw source and drain contacts
+        for column in self.columns:
+            for number in range(self.sd_contacts):
+                self.canvas.contact(column, self.y(self.contact_low + CONT // 2 + number * CONT_PITCH))
+            self.box("Metal1", column - CONT // 2, self.column_start, column + CONT // 2, self.column_end)
+
+    # Connections
+
+    def inner(self, index):
+        return self.columns[2 * index + 1]
+
+    def outers(self):
+        return self.columns[0::2]
+
+    def column_to_track(self, column, track):
+        """Via from a column to Metal2 over the diffusion, at local track 0 or 1."""
+        local = self.TRACKS[track]
+        if local + VIA_PAD_LONG // 2 > self.column_end:
+            raise ValueError(f"a finger of {self.finger} nm is too narrow for Metal2 track {track}")
+        self.canvas.via(column, self.y(local))
+        return self.y(local)
+
+    def column_up(self, column, y):
+        """Metal1 from a column past the gate row to a via at absolute y."""
+        self.canvas.box("Metal1", column - CONT // 2, self.y(self.contact_low), column + CONT // 2, y)
+        self.canvas.via(column, y)
+
+    def column_to_rail(self, column, rail_y):
+        self.canvas.box("Metal1", column - CONT // 2, self.y(self.contact_low), column + CONT // 2, rail_y)
+
+    def bridge_via(self, index):
+        """Via on a unit's gate bridge; returns its absolute y."""
+        y = self.y(self.gate_row)
+        self.canvas.via(self.inner(index), y, vertical=False)
+        return y
+
+    def bridge_up(self, index, y, via=True):
+        x = self.inner(index)
+        self.canvas.box("Metal1", x - CONT // 2, self.y(self.gate_row), x + CONT // 2, y)
+        if via:
+            self.canvas.via(x, y)
+
+    def strap(self):
+        """Metal1 along the gate row joining every bridge."""
+        low = self.gate_row - CONT // 2 - RULES["M1.c1"]
+        span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
+        self.box("Metal1", self.inner(0) - span // 2, low, self.inner(len(self.units) - 1) + span // 2,
+                 low + CONT + 2 * RULES["M1.c1"])
+
+    def track_y(self, number):
+        """Absolute y of Metal2 track number beyond the gate row (0 is at the bridges)."""
+        return self.y(self.gate_row + number * TRACK_PITCH)
+
+
+class Resistor:
+    """Horizontal rppd with its body from x to x + length and its poly from y to y + width."""
+
+    HEAD = 430
+    HEAD_CONT = 200
+    HEAD_METAL = (130, 430)
+    IMPLANT = 180
+
+    def __init__(self, canvas, x, y, width, length):
+        self.x, self.y, self.width, self.length = x, y, width, length
+        head = self.HEAD
+        canvas.box("GatPoly", x - head, y, x + length + head, y + width)
+        canvas.box("PolyRes", x, y, x + length, y + width)
+        canvas.box("SalBlock", x, y - RULES["Sal.c"], x + length, y + width + RULES["Sal.c"])
+        reach = head + self.IMPLANT
+        for layer in ("pSD", "EXTBlock"):
+            canvas.box(layer, x - reach, y - self.IMPLANT, x + length + reach, y + width + self.IMPLANT)
+        canvas.box("EXTBlock", x, y - RULES["Sal.c"], x + length, y + width + RULES["Sal.c"])
+
+        # Draw one contact bar and its Metal1 on each head
+        near, far = self.HEAD_METAL
+        for inner, outer in ((x - self.HEAD_CONT, x - self.HEAD_CONT - CONT),
+                             (x + length + self.HEAD_CONT, x + length + self.HEAD_CONT + CONT)):
+            canvas.box("Cont", inner, y + RULES["Cnt.d"], outer, y + width - RULES["Cnt.d"])
+        for sign, end in ((-1, x), (1, x + length)):
+            canvas.box("Metal1", end + sign * near, y + 20, end + sign * far, y + width - 20)
+        self.heads = (x - (near + far) // 2, x + length + (near + far) // 2)
+        self.extent = (x - reach, x + length + reach)

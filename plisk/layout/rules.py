@@ -1,0 +1,93 @@
+"""Layout rules and contact counts"""
+
+import math
+
+# Kit design rules in nm, named as in the SG13G2 layout rules and the kit's KLayout deck (sg13g2_tech_default.json)
+RULES = {
+    "Act.b": 210,     # Activ space
+    "Gat.a": 130,     # GatPoly width
+    "Gat.b": 180,     # GatPoly space
+    "Gat.c": 180,     # GatPoly endcap over Activ
+    "Gat.d": 70,      # GatPoly space to Activ
+    "Cnt.a": 160,     # Cont width, min and max
+    "Cnt.b": 180,     # Cont space
+    "Cnt.c": 70,      # Activ enclosure of Cont
+    "Cnt.d": 70,      # GatPoly enclosure of Cont
+    "Cnt.e": 140,     # Cont on GatPoly space to Activ
+    "Cnt.f": 110,     # Cont on Activ space to GatPoly
+    "M1.a": 160,      # Metal1 width
+    "M1.b": 180,      # Metal1 space
+    "M1.c1": 50,      # Metal1 endcap enclosure of Cont
+    "M1.d": 90000,    # Metal1 area, nm2
+    "NW.c": 310,      # NWell enclosure of P+ Activ
+    "NW.d": 310,      # NWell space to N+ Activ
+    "pSD.c": 180,     # pSD enclosure of P+ Activ in NWell
+    "pSD.j": 300,     # pSD space to NFET gate
+    "V1.a": 190,      # Via1 width, min and max
+    "V1.b": 220,      # Via1 space
+    "V1.c": 10,       # Metal1 enclosure of Via1
+    "V1.c1": 50,      # Metal1 endcap enclosure of Via1
+    "M2.a": 200,      # Metal2 width
+    "M2.b": 210,      # Metal2 space
+    "M2.c": 5,        # Metal2 enclosure of Via1
+    "M2.c1": 50,      # Metal2 endcap enclosure of Via1
+    "Rppd.b": 180,    # pSD enclosure of rppd GatPoly
+    "Rppd.c": 200,    # SalBlock space to Cont, min and max
+    "Sal.c": 200,     # SalBlock extension over GatPoly
+    "Sal.d": 200,     # SalBlock space to unrelated Activ
+}
+
+CONT = RULES["Cnt.a"]
+CONT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
+
+
+def fit(span):
+    """Contacts in one row that fit inside span nm."""
+    if span < CONT:
+        return 0
+    return (span + RULES["Cnt.b"]) // CONT_PITCH
+
+
+def diffusion_contacts(width):
+    """Contacts on one source or drain column of a finger width nm wide (Cnt.a, Cnt.b, Cnt.c)."""
+    return fit(width - 2 * RULES["Cnt.c"])
+
+
+def finger_pitch(length):
+    """Gate pitch of a finger row: a contact column between two gates (Cnt.a, Cnt.f)."""
+    return length + 2 * RULES["Cnt.f"] + CONT
+
+
+def gate_contacts(length):
+    """Contacts on the poly bridge that joins the two gates of a unit.
+
+    The bridge reaches from the outer edge of one gate to that of the other (Cnt.d), and its Metal1 must keep
+    M1.b from the source columns that rise beside the unit, one pitch away on each side.
+    """
+    pitch = finger_pitch(length)
+    poly = pitch + length - 2 * RULES["Cnt.d"]
+    metal = 2 * (pitch - CONT // 2 - RULES["M1.b"])
+    return fit(min(poly, metal))
+
+
+def gate_contacts_per_finger(length):
+    return gate_contacts(length) / 2
+
+
+def finger_count(width, fingers, most, least=0):
+    """Fingers to draw for a device of total width nm with at least the schematic's fingers.
+
+    The count is even, so that every finger pair shares a drain, and each finger is between least and most nm
+    wide and on the 5 nm grid. The total width may then differ from the schematic's by less than 0.5%.
+    """
+    count = max(fingers + fingers % 2, 2)
+    while width / count >= least - 5:
+        finger = round(width / count / 5) * 5
+        if least <= finger <= most and abs(finger * count - width) <= 0.005 * width:
+            return count, finger
+        count += 2
+    raise ValueError(f"no even finger count fits {width} nm in fingers of {least} to {most} nm")
+
+
+def ceil_to(value, grid):
+    return math.ceil(value / grid) * grid
