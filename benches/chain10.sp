@@ -38,7 +38,7 @@ xload2 n10 n10_n o2 o2_n VBN VDD 0 plk_cmlbuf_1
 * Its current equals the replica's wherever the two devices match.
 Ert rt 0 xbias.rt 0 1
 Vrep rt rd 0
-XMrep rd VBN 0 0 sg13_lv_nmos w=4.8u l=0.3u ng=4 m=1
+XMrep rd VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
 
 .control
 tran 5p 20n
@@ -49,14 +49,11 @@ meas tran low min v(n10) from=10n to=20n
 let swing_mv = (high - low)*1000
 echo "swing_mv = $&swing_mv"
 
-* Compare every tail with the replica over the same window
+* Compare every tail with the replica over the same window. The worst starts from the first tail,
+* not from 0, so that a replica reading of zero leaves no figure instead of a perfect match.
 meas tran replica avg i(Vrep) from=10n to=20n
-let worst = 0
 meas tran tail1 avg i(Vs1) from=10n to=20n
-let deviation = abs(tail1/replica - 1)*100
-if deviation > worst
-  let worst = deviation
-end
+let worst = abs(tail1/replica - 1)*100
 meas tran tail2 avg i(Vs2) from=10n to=20n
 let deviation = abs(tail2/replica - 1)*100
 if deviation > worst

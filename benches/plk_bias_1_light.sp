@@ -6,7 +6,7 @@ Vdd VDD 0 pwl(0 0 10n {vdd} 300n {vdd} 300.1n {vdd-0.02})
 * One unit tail on VBN, no wire
 xdut VBN VDD 0 plk_bias_1
 Ert td 0 xdut.rt 0 1
-XM1 td VBN 0 0 sg13_lv_nmos w=4.8u l=0.3u ng=4 m=1
+XM1 td VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
 
 .control
 tran 0.02n 600n
@@ -24,12 +24,14 @@ meas tran vbn_peak max vbn from=0 to=300n
 let overshoot_pct = 100*(vbn_peak/vbn_final - 1)
 echo "overshoot_pct = $&overshoot_pct"
 
-* Ringing after the supply step, as the swing past the final value that follows the first excursion
+* Ringing after the supply step, as the swing past the final value that follows the first excursion.
+* The window opens at the end of the supply edge, because from 300 ns it would take the level before
+* the step for the first excursion and the kick through the mirror for a rebound.
 meas tran vbn_after avg vbn from=550n to=600n
-meas tran step_high max vbn from=300n to=600n
-meas tran step_low min vbn from=300n to=600n
-meas tran time_high max_at vbn from=300n to=600n
-meas tran time_low min_at vbn from=300n to=600n
+meas tran step_high max vbn from=300.1n to=600n
+meas tran step_low min vbn from=300.1n to=600n
+meas tran time_high max_at vbn from=300.1n to=600n
+meas tran time_low min_at vbn from=300.1n to=600n
 let change_mv = 1000*(vbn_after - vbn_final)
 echo "change_mv = $&change_mv"
 if step_high - vbn_after > vbn_after - step_low

@@ -22,8 +22,24 @@ def build(args):
         if args.netlist_only:
             continue
         print(f"layout {name}", flush=True)
-        layout.build(name, path)
+        gds, _ = layout.build(name, path)
+        failures = own_checks(gds, name)
+        for failure in failures:
+            print(f"  {failure}", file=sys.stderr)
+        if failures:
+            return 1
     return 0
+
+
+def own_checks(gds, name):
+    """The frame against the kit's edge table, and the contacts of every finger against the rules."""
+    from . import frame
+    from .layout import contacts
+
+    failures = frame.check(gds, name) + contacts.check(gds, name)
+    if not failures:
+        print(f"  {name}: frame holds, every finger has its full contact count", flush=True)
+    return failures
 
 
 def check(args):

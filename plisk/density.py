@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .sweep import CANDIDATES, CLOCK_DRAIN_SOURCE, GRID, SWING_FRACTION, TAIL_DRAIN, TOP, SweepError, parse
+from .sweep import CANDIDATES, CLOCK_DRAIN_SOURCE, GRID, LENGTH, SWING_FRACTION, TAIL_DRAIN, TOP, SweepError, parse
 
 # Gain rules at the slow corner
 PAIR_GAIN = 1.4
@@ -159,6 +159,7 @@ def write_toml(choices, path, command="python -m plisk.sweep"):
         "# density is the tail current per um of width of one device (mA/um), so W = I_tail / density.",
         "# gm_id and gm_rl are taken at slow with the pair balanced, gm_rl = gm_id * swing / 2 (swing / 4 at a",
         f"# quarter of the tail), swing = {SWING_FRACTION} * VDD. Voltages are in V, vgs includes body effect.",
+        "# Gate lengths (um): " + ", ".join(f"{position} {length:g}" for position, length in LENGTH.items()) + ".",
         "",
     ]
     for position, choice in choices.items():

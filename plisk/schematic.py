@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kit
 
 
-class NetlistError(RuntimeError):
+class NetlistError(kit.KitError):
     pass
 
 

@@ -11,8 +11,6 @@ from pathlib import Path
 from . import kit
 
 WIDTH = 1.0
-LENGTH = 0.13
-DEVICE = f"sg13_lv_nmos w={WIDTH:g}u l={LENGTH:g}u ng=1 m=1"
 
 # Device densities in mA/um. Steps of a quarter octave put half and a
 # quarter of every candidate on the grid, so the picker never interpolates.
@@ -21,9 +19,12 @@ CANDIDATES = range(8, 33)
 
 POSITIONS = ("pair", "quad", "clock", "tail")
 
-# Stop the clock pair at 0.16 mA/um, because with 0.1 V across it the
-# device can't carry more however hard its gate is driven.
-TOP = {"pair": 32, "quad": 32, "clock": 28, "tail": 32}
+# Gate lengths in um. The tails are drawn longer for output resistance and matching.
+LENGTH = {"pair": 0.13, "quad": 0.13, "clock": 0.13, "tail": 0.3}
+
+# Stop the clock pair and the long tail at 0.16 mA/um. With 0.1 V or 0.19 V
+# across them they can't carry more however hard the gate is driven.
+TOP = {"pair": 32, "quad": 32, "clock": 28, "tail": 28}
 
 # Stack levels
 SWING_FRACTION = 0.3
@@ -41,6 +42,10 @@ LEVEL_TOLERANCE = 1e-3
 
 class SweepError(RuntimeError):
     pass
+
+
+def device_card(position):
+    return f"sg13_lv_nmos w={WIDTH:g}u l={LENGTH[position]:g}u ng=1 m=1"
 
 
 @dataclass(frozen=True)
@@ -115,7 +120,7 @@ def device_lines(name, position, corner, density):
     levels = bias(position, corner)
     current = density * 1e-3 * WIDTH
     d, g, s = f"{name}_d", f"{name}_g", f"{name}_s"
-    lines = [f"X{name} {d} {g} {s} 0 {DEVICE}"]
+    lines = [f"X{name} {d} {g} {s} 0 {device_card(position)}"]
 
     # Sink the current from a free source, which finds its own level
     if levels["source"] is None:
@@ -179,8 +184,8 @@ def write_deck(corner, folder):
     for n in CANDIDATES:
         name = f"steer_{n}"
         lines += [
-            f"X{name}_on {name}_da {name}_ga {name}_s 0 {DEVICE}",
-            f"X{name}_off {name}_db {name}_gb {name}_s 0 {DEVICE}",
+            f"X{name}_on {name}_da {name}_ga {name}_s 0 {device_card('pair')}",
+            f"X{name}_off {name}_db {name}_gb {name}_s 0 {device_card('pair')}",
             f"Vga_{name} {name}_ga 0 dc {vdd:.6f}",
             f"Vgb_{name} {name}_gb 0 dc {vdd - STEER_INPUT:.6f}",
             f"Vda_{name} {name}_da 0 dc {vdd - swing(corner) / 2:.6f}",
@@ -193,8 +198,10 @@ def write_deck(corner, folder):
         ".control",
         f"echo \"# ngspice results of plisk/sweep.py (python -m plisk.sweep), deck {corner}/sweep.cir\" > {results}",
         f"echo \"sweep {corner}\" >> {results}",
-        "op",
     ]
+    for position in POSITIONS:
+        lines.append(f"echo \"length {position} {LENGTH[position]:g}\" >> {results}")
+    lines.append("op")
     for position in POSITIONS:
         for n in range(TOP[position] + 1):
             name = f"{position}_{n}"
@@ -266,12 +273,14 @@ def parse(path, corner):
         raise SweepError(f"{path}: no end line, the run stopped early")
 
     # Read the records
-    raw, cgg, steer = {}, {}, {}
+    raw, cgg, steer, lengths = {}, {}, {}, {}
     for line in lines[1:-1]:
         fields = line.split()
         kind = fields[0] if fields else ""
         try:
-            if kind == "point" and len(fields) == 10 and fields[1] in POSITIONS:
+            if kind == "length" and len(fields) == 3 and fields[1] in POSITIONS:
+                table, key, values = lengths, fields[1], fields[2:]
+            elif kind == "point" and len(fields) == 10 and fields[1] in POSITIONS:
                 table, key, values = raw, (fields[1], int(fields[2])), fields[3:]
             elif kind == "cgg" and len(fields) == 4 and fields[1] in POSITIONS:
                 table, key, values = cgg, (fields[1], int(fields[2])), fields[3:]
@@ -284,6 +293,14 @@ def parse(path, corner):
         if key in table:
             raise SweepError(f"{path.name}: repeated line {line!r}")
         table[key] = [number(text, path.name) for text in values]
+
+    # Check the gate length of every position
+    for position in POSITIONS:
+        if position not in lengths:
+            raise SweepError(f"{path}: no gate length for {position}")
+        length = lengths[position][0]
+        if not math.isclose(length, LENGTH[position], rel_tol=1e-6):
+            raise SweepError(f"{path}: {position} was swept at L = {length:g} um, not {LENGTH[position]:g} um")
 
     # Check every device point
     points = {position: [] for position in POSITIONS}

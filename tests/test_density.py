@@ -189,6 +189,17 @@ def test_committed_runs_give_the_committed_table():
         assert table[position]["density"] == pytest.approx(choice.density, rel=1e-4)
 
 
+def test_committed_tail_is_the_densest_within_its_drain():
+    # The long tail is picked from its own points, so the next grid step must leave saturation
+    runs = density.load(CASES)
+    choice = density.pick(runs)["tail"]
+    n = GRID.index(choice.density)
+    chosen, above = (runs["slow"].at("tail", GRID[k]) for k in (n, n + 1))
+    print(f"tail: {choice.density:.4g} mA/um, overdrive {chosen.vgs - chosen.vth:.3f} V, "
+          f"next {above.vgs - above.vth:.3f} V")
+    assert chosen.vgs - chosen.vth <= TAIL_DRAIN["slow"] < above.vgs - above.vth
+
+
 def test_missing_sweep_output_fails(tmp_path):
     shutil.copy(CASES / "typ.txt", tmp_path / "typ.txt")
     with pytest.raises(SweepError, match="no sweep results"):

@@ -41,6 +41,34 @@ def test_corner_must_match():
         sweep.parse(CASES / "typ.txt", "slow")
 
 
+# Gate lengths
+
+@pytest.mark.parametrize("position, length", [("pair", 0.13), ("quad", 0.13), ("clock", 0.13), ("tail", 0.3)])
+def test_each_position_has_its_own_length(position, length):
+    card = sweep.device_lines("dut", position, "slow", sweep.GRID[16])[0]
+    print(card)
+    assert f" l={length:g}u " in card
+
+
+def test_committed_tail_is_swept_at_its_own_length():
+    for corner in ("typ", "slow"):
+        lines = (CASES / f"{corner}.txt").read_text().splitlines()
+        assert "length tail 0.3" in lines
+        assert "length pair 0.13" in lines
+
+
+def test_tail_at_the_pair_length_fails(tmp_path):
+    path = copy_with(tmp_path, "slow.txt", "length tail 0.3\n", "length tail 0.13\n")
+    with pytest.raises(SweepError, match="tail was swept at L = 0.13 um, not 0.3 um"):
+        sweep.parse(path, "slow")
+
+
+def test_missing_length_fails(tmp_path):
+    path = copy_with(tmp_path, "typ.txt", "length tail 0.3\n", "")
+    with pytest.raises(SweepError, match="no gate length for tail"):
+        sweep.parse(path, "typ")
+
+
 # Broken runs
 
 def test_missing_file_fails(tmp_path):

@@ -32,8 +32,8 @@ N 200 -580 260 -580 {lab=rep}
 C {devices/lab_pin.sym} 260 -580 0 1 {name=l2 sig_type=std_logic lab=rep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -520 0 0 {name=M1
 l=0.13u
-w=4.8u
-ng=4
+w=7.02u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -60,8 +60,8 @@ N 200 -410 200 -390 {lab=rt}
 C {devices/lab_pin.sym} 200 -400 0 1 {name=l8 sig_type=std_logic lab=rt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -360 0 0 {name=M3
 l=0.3u
-w=4.8u
-ng=4
+w=19.8u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -173,8 +173,8 @@ N 800 -400 800 -370 {lab=VSS}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -400 0 0 {name=M8
 l=2.0u
-w=7.2u
-ng=6
+w=14.4u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

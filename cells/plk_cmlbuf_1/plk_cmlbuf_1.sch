@@ -65,16 +65,16 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -280 0 0 {name=M1
 l=0.13u
-w=4.8u
-ng=4
+w=7.02u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -280 0 1 {name=M2
 l=0.13u
-w=4.8u
-ng=4
+w=7.02u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,8 +89,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -120 0 0 {name=M4
 l=0.3u
-w=4.8u
-ng=4
+w=19.8u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -1,0 +1,28 @@
+"""Command-line tests."""
+
+from plisk import cli
+
+
+def test_unknown_cell_is_refused(capsys):
+    assert cli.main(["build", "plk_nocell_1"]) == 2
+    assert "not a cell" in capsys.readouterr().err
+
+
+def test_char_is_not_built_yet(capsys):
+    assert cli.main(["char"]) != 0
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_block_is_not_built_yet(capsys):
+    assert cli.main(["block", "demo"]) != 0
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_check_needs_all(capsys):
+    assert cli.main(["check"]) == 2
+
+
+def test_kit_missing_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    assert cli.main(["build", "plk_cmlbuf_1", "--netlist-only"]) == 2
+    assert "no ihp-sg13g2 kit" in capsys.readouterr().err

@@ -84,7 +84,7 @@ Every edge, width and centre may differ from the main figure by at most 5 nm (`E
 
 ## Densities
 
-`densities.toml` holds the current density of each position in a CML stack. It is derived from an ngspice sweep of one `sg13_lv_nmos` (W = 1 um, L = 0.13 um) at both corners, and it is written with the scripts `plisk/sweep.py` and `plisk/density.py`. Run the command below from the repository root. It runs one single-threaded ngspice per corner in `build/sweep/typ` and `build/sweep/slow`, prints its progress and rewrites the table in about 15 s.
+`densities.toml` holds the current density of each position in a CML stack. It is derived from an ngspice sweep of one `sg13_lv_nmos` of W = 1 um at both corners, each position at the gate length that it is drawn with, and it is written with the scripts `plisk/sweep.py` and `plisk/density.py`. Run the command below from the repository root. It runs one single-threaded ngspice per corner in `build/sweep/typ` and `build/sweep/slow`, prints its progress and rewrites the table in about 15 s.
 
 ```
 python -m plisk.sweep
@@ -96,14 +96,16 @@ A density is the tail current per um of width of one device, which is the curren
 
 Each position is swept at 33 densities from 0.00125 to 0.32 mA/um in quarter-octave steps, so that half and a quarter of every candidate lie on the grid. The candidates are the 25 densities from 0.005 mA/um up. An ideal current forces each point. Where the gate is fixed, the source finds its own level. Where the source is fixed, a bounded servo drives the gate until the drain sits at its level. The body is at 0 V, so VGS includes body effect. The swing is k VDD with k = 0.3, and the tail drain is at 0.20 V (typ) and 0.19 V (slow).
 
-| Position | Gate | Drain | Source |
-|---|---|---|---|
-| `pair` (switching and data pair) | VDD | VDD - swing/2 | free |
-| `quad` (latching quad) | VDD | VDD - swing | free |
-| `clock` (clock pair, up to 0.16 mA/um) | servo | tail drain + 0.1 V | tail drain |
-| `tail` | servo | tail drain | 0 V |
+| Position | L (um) | Gate | Drain | Source |
+|---|---|---|---|---|
+| `pair` (switching and data pair) | 0.13 | VDD | VDD - swing/2 | free |
+| `quad` (latching quad) | 0.13 | VDD | VDD - swing | free |
+| `clock` (clock pair, up to 0.16 mA/um) | 0.13 | servo | tail drain + 0.1 V | tail drain |
+| `tail` (up to 0.16 mA/um) | 0.3 | servo | tail drain | 0 V |
 
-The sweep records VGS, VTH, gm, gds and Cgg at every point. Cgg is taken from the gate current of a 1 MHz AC run, and fT = gm / (2 pi Cgg). For the pair it also records the share of an ideal tail that the on device takes with its gates at VDD and VDD - 0.25 V. The parser rejects a results file with a missing, repeated, unparsed or non-finite entry, a fixed terminal more than 1 mV from its level, or a current more than 2% from its target.
+The tails are drawn at L = 0.3 um for output resistance and matching, so they are swept at that length. Above 0.16 mA/um neither the clock pair nor the long tail can carry its current at its drain voltage with the gate at 2.5 V, so those points are left out.
+
+The sweep records VGS, VTH, gm, gds and Cgg at every point. Cgg is taken from the gate current of a 1 MHz AC run, and fT = gm / (2 pi Cgg). For the pair it also records the share of an ideal tail that the on device takes with its gates at VDD and VDD - 0.25 V. Each results file records the gate length of every position. The parser rejects a results file with a missing, repeated, unparsed or non-finite entry, a gate length other than the position's own, a fixed terminal more than 1 mV from its level, or a current more than 2% from its target.
 
 ### Rules
 
@@ -127,10 +129,10 @@ These figures come from `python -m plisk.sweep`. VGS and gm R_L are at slow, fT 
 | `pair` | 0.0283 | steering, 95.7% | 0.709 | 0.706 | 1.60 | 23.8 |
 | `quad` | 0.0100 | gm R_L at a quarter of the tail, 1.33 | 0.627 | 0.634 | 2.22 at half | 12.2 |
 | `clock` | 0.0119 | VGS - VTH of 0.166 V in 0.181 V | 0.654 | 0.638 | | 11.0 |
-| `tail` | 0.0168 | VGS - VTH of 0.172 V in 0.19 V | 0.639 | 0.623 | | 16.4 |
+| `tail` (L = 0.3 um) | 0.0100 | VGS - VTH of 0.182 V in 0.19 V | 0.503 | 0.481 | | 6.0 |
 
-Note that the pair's gain alone would allow 0.040 mA/um (gm R_L 1.42), and that the steering rule holds it to 0.028 mA/um. The quad is therefore 2.8 times as wide as the pair.
+Note that the pair's gain alone would allow 0.040 mA/um (gm R_L 1.42), and that the steering rule holds it to 0.028 mA/um. The quad is therefore 2.8 times as wide as the pair. The long tail has a lower threshold than the short devices at slow (0.32 V against 0.47 V at L = 0.13 um), and the next step of the grid (0.0119 mA/um) needs 0.204 V of overdrive, so a tail is about 2.8 times as wide as the pair it feeds.
 
 ### Tests
 
-`tests/test_density.py` holds the picker to each limit from both sides on synthetic sweeps and checks that the committed runs in `tests/cases/sweep/` give this table. `tests/test_sweep.py` checks the parser on broken copies of those runs. It also runs the typ sweep and compares fT of the pair at 0.04 mA/um with gm / (2 pi Cgg) from the raw results and with the frequency where |i_d / i_g| crosses 1 in a separate AC run (29.2 and 32.9 GHz). The two must agree within 20%. When you rewrite the table, copy `build/sweep/typ/results.txt` and `build/sweep/slow/results.txt` to `tests/cases/sweep/typ.txt` and `slow.txt`.
+`tests/test_density.py` holds the picker to each limit from both sides on synthetic sweeps and checks that the committed runs in `tests/cases/sweep/` give this table. `tests/test_sweep.py` checks the parser on broken copies of those runs, including a tail swept at the pair's length, and checks that every position is netlisted at its own length. It also runs the typ sweep and compares fT of the pair at 0.04 mA/um with gm / (2 pi Cgg) from the raw results and with the frequency where |i_d / i_g| crosses 1 in a separate AC run (29.2 and 32.9 GHz). The two must agree within 20%. When you rewrite the table, copy `build/sweep/typ/results.txt` and `build/sweep/slow/results.txt` to `tests/cases/sweep/typ.txt` and `slow.txt`, and make the broken copies `slow_garbled.txt` and `slow_nan.txt` from the new `slow.txt` as their first lines describe.
