@@ -38,7 +38,7 @@ xload2 n10 n10_n o2 o2_n VBN VDD 0 plk_cmlbuf_1
 * Its current equals the replica's wherever the two devices match.
 Ert rt 0 xbias.rt 0 1
 Vrep rt rd 0
-XMrep rd VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
+XMrep rd VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 
 .control
 tran 5p 20n

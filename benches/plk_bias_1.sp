@@ -36,23 +36,23 @@ C10 w10 0 {csection}
 * The latch is not drawn yet, so the drains follow the replica's own tail drain (rt), which the
 * replica copies from the latch stack in hold.
 Ert td 0 xdut.rt 0 1
-XM1 td w1 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM2 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM3 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM4 td w3 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM5 td w4 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM6 td w4 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM7 td w5 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM8 td w6 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM9 td w6 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM10 td w7 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM11 td w8 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM12 td w8 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM13 td w9 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM14 td w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
-XM15 td w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
+XM1 td w1 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM2 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM3 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM4 td w3 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM5 td w4 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM6 td w4 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM7 td w5 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM8 td w6 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM9 td w6 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM10 td w7 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM11 td w8 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM12 td w8 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM13 td w9 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM14 td w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM15 td w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 Vunit td tu 0
-XM16 tu w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
+XM16 tu w10 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 
 .control
 tran 0.1n 400n

@@ -6,7 +6,7 @@ Vdd VDD 0 pwl(0 0 10n {vdd} 300n {vdd} 300.1n {vdd-0.02})
 * One unit tail on VBN, no wire
 xdut VBN VDD 0 plk_bias_1
 Ert td 0 xdut.rt 0 1
-XM1 td VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=18 m=1
+XM1 td VBN 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 
 .control
 tran 0.02n 600n

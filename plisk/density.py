@@ -159,6 +159,7 @@ def write_toml(choices, path, command="python -m plisk.sweep"):
         "# density is the tail current per um of width of one device (mA/um), so W = I_tail / density.",
         "# gm_id and gm_rl are taken at slow with the pair balanced, gm_rl = gm_id * swing / 2 (swing / 4 at a",
         f"# quarter of the tail), swing = {SWING_FRACTION} * VDD. Voltages are in V, vgs includes body effect.",
+        "# steering is the on half's share of an ideal tail at 250 mV input, each drain loaded by swing / I_tail.",
         "# Gate lengths (um): " + ", ".join(f"{position} {length:g}" for position, length in LENGTH.items()) + ".",
         "",
     ]

@@ -88,8 +88,8 @@ class CornerSweep:
         raise SweepError(f"{self.corner} sweep has no steering point at {density:.5g} mA/um")
 
 
-def swing(corner):
-    return SWING_FRACTION * kit.CORNERS[corner]["vdd"]
+def swing(corner, fraction=SWING_FRACTION):
+    return fraction * kit.CORNERS[corner]["vdd"]
 
 
 def bias(position, corner):
@@ -147,6 +147,32 @@ def device_lines(name, position, corner, density):
     return lines
 
 
+def steering_load(corner, n, fraction=SWING_FRACTION):
+    """Return the load of a steering pair, which drops the swing at the full tail current."""
+    return swing(corner, fraction) / (GRID[n] * 1e-3 * WIDTH)
+
+
+def steering_lines(n, corner, fraction=SWING_FRACTION):
+    """Netlist a pair with resistive loads from VDD on an ideal tail, input 250 mV."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    name = f"steer_{n}"
+    resistance = steering_load(corner, n, fraction)
+
+    # The off half's drain rises to VDD through its load, as in a real stage. A drain held at the
+    # common mode hides the extra current that the higher drain voltage lets a short device carry.
+    return [
+        f"X{name}_on {name}_da {name}_ga {name}_s 0 {device_card('pair')}",
+        f"X{name}_off {name}_db {name}_gb {name}_s 0 {device_card('pair')}",
+        f"Vga_{name} {name}_ga 0 dc {vdd:.6f}",
+        f"Vgb_{name} {name}_gb 0 dc {vdd - STEER_INPUT:.6f}",
+        f"R_{name}_a steer_vdd {name}_ra {resistance:.6e}",
+        f"R_{name}_b steer_vdd {name}_rb {resistance:.6e}",
+        f"Vda_{name} {name}_ra {name}_da dc 0",
+        f"Vdb_{name} {name}_rb {name}_db dc 0",
+        f"I_{name} {name}_s 0 dc {GRID[n] * 1e-3 * WIDTH:.6e}",
+    ]
+
+
 def header_lines(corner):
     settings = kit.CORNERS[corner]
     models = kit.ngspice_models() / "cornerMOSlv.lib"
@@ -165,7 +191,7 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
 
 
-def write_deck(corner, folder):
+def write_deck(corner, folder, fraction=SWING_FRACTION):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -180,18 +206,9 @@ def write_deck(corner, folder):
             lines += device_lines(f"{position}_{n}", position, corner, GRID[n])
 
     # Add steering pairs on an ideal tail
-    lines.append("* steering")
+    lines += ["* steering", f"Vdd_steer steer_vdd 0 dc {vdd:.6f}"]
     for n in CANDIDATES:
-        name = f"steer_{n}"
-        lines += [
-            f"X{name}_on {name}_da {name}_ga {name}_s 0 {device_card('pair')}",
-            f"X{name}_off {name}_db {name}_gb {name}_s 0 {device_card('pair')}",
-            f"Vga_{name} {name}_ga 0 dc {vdd:.6f}",
-            f"Vgb_{name} {name}_gb 0 dc {vdd - STEER_INPUT:.6f}",
-            f"Vda_{name} {name}_da 0 dc {vdd - swing(corner) / 2:.6f}",
-            f"Vdb_{name} {name}_db 0 dc {vdd - swing(corner) / 2:.6f}",
-            f"I_{name} {name}_s 0 dc {GRID[n] * 1e-3 * WIDTH:.6e}",
-        ]
+        lines += steering_lines(n, corner, fraction)
 
     # Print the operating points
     lines += [
@@ -201,6 +218,7 @@ def write_deck(corner, folder):
     ]
     for position in POSITIONS:
         lines.append(f"echo \"length {position} {LENGTH[position]:g}\" >> {results}")
+    lines.append(f"echo \"swing {fraction:g}\" >> {results}")
     lines.append("op")
     for position in POSITIONS:
         for n in range(TOP[position] + 1):
@@ -212,7 +230,8 @@ def write_deck(corner, folder):
             ])
             lines.append(f"echo \"point {position} {n} {fields}\" >> {results}")
     for n in CANDIDATES:
-        lines.append(f"echo \"steer {n} $&i(vda_steer_{n}) $&i(vdb_steer_{n})\" >> {results}")
+        fields = f"$&i(vda_steer_{n}) $&i(vdb_steer_{n}) $&v(steer_{n}_da) $&v(steer_{n}_db)"
+        lines.append(f"echo \"steer {n} {fields}\" >> {results}")
 
     # Take Cgg from the gate current at a low frequency
     lines.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
@@ -257,7 +276,7 @@ def number(text, where):
     return value
 
 
-def parse(path, corner):
+def parse(path, corner, fraction=SWING_FRACTION):
     """Read a results file and return a CornerSweep; anything missing or odd fails."""
     path = Path(path)
     if not path.is_file():
@@ -273,7 +292,7 @@ def parse(path, corner):
         raise SweepError(f"{path}: no end line, the run stopped early")
 
     # Read the records
-    raw, cgg, steer, lengths = {}, {}, {}, {}
+    raw, cgg, steer, lengths, swings = {}, {}, {}, {}, {}
     for line in lines[1:-1]:
         fields = line.split()
         kind = fields[0] if fields else ""
@@ -284,7 +303,9 @@ def parse(path, corner):
                 table, key, values = raw, (fields[1], int(fields[2])), fields[3:]
             elif kind == "cgg" and len(fields) == 4 and fields[1] in POSITIONS:
                 table, key, values = cgg, (fields[1], int(fields[2])), fields[3:]
-            elif kind == "steer" and len(fields) == 4:
+            elif kind == "swing" and len(fields) == 2:
+                table, key, values = swings, kind, fields[1:]
+            elif kind == "steer" and len(fields) == 6:
                 table, key, values = steer, int(fields[1]), fields[2:]
             else:
                 raise ValueError
@@ -301,6 +322,12 @@ def parse(path, corner):
         length = lengths[position][0]
         if not math.isclose(length, LENGTH[position], rel_tol=1e-6):
             raise SweepError(f"{path}: {position} was swept at L = {length:g} um, not {LENGTH[position]:g} um")
+
+    # Check the swing that the steering loads were sized for
+    if "swing" not in swings:
+        raise SweepError(f"{path}: no swing line, so the steering loads are unknown")
+    if not math.isclose(swings["swing"][0], fraction, rel_tol=1e-6):
+        raise SweepError(f"{path}: steering loads were sized for k = {swings['swing'][0]:g}, not {fraction:g}")
 
     # Check every device point
     points = {position: [] for position in POSITIONS}
@@ -324,15 +351,22 @@ def parse(path, corner):
                 raise SweepError(f"{path}: {position} point {n} has gm {gm:.4g} and Cgg {capacitance:.4g}")
             points[position].append(Point(density, vg - vs, vd - vs, vs, vth, ids, gm, gds, capacitance))
 
-    # Check every steering pair
+    # Check every steering pair, and that each drain sits below VDD by its own load drop
     steering = {}
+    vdd = kit.CORNERS[corner]["vdd"]
     for n in CANDIDATES:
         if n not in steer:
             raise SweepError(f"{path}: steering point {n} is missing")
         tail = GRID[n] * 1e-3 * WIDTH
-        on, off = (-current for current in steer[n])
+        on, off, drain_on, drain_off = steer[n]
         if abs(on + off - tail) > CURRENT_TOLERANCE * tail:
             raise SweepError(f"{path}: steering point {n} sums to {on + off:.4g} A, not {tail:.4g} A")
+        resistance = steering_load(corner, n, fraction)
+        for side, current, drain in (("on", on, drain_on), ("off", off, drain_off)):
+            expected = vdd - resistance * current
+            if abs(drain - expected) > LEVEL_TOLERANCE:
+                raise SweepError(f"{path}: steering point {n} has its {side} drain at {drain:.4f} V, "
+                                 f"not {expected:.4f} V below its load")
         steering[GRID[n]] = on / tail
 
     extra = (set(raw) | set(cgg)) - {(p, n) for p in POSITIONS for n in range(TOP[p] + 1)}
@@ -341,12 +375,12 @@ def parse(path, corner):
     return CornerSweep(corner, points, steering)
 
 
-def run(corners=("typ", "slow"), root=None):
+def run(corners=("typ", "slow"), root=None, fraction=SWING_FRACTION):
     """Run one ngspice per corner side by side and return the parsed sweeps."""
     root = Path(root or kit.BUILD / "sweep")
     started = {}
     for corner in corners:
-        deck = write_deck(corner, root / corner)
+        deck = write_deck(corner, root / corner, fraction)
         (deck.parent / "results.txt").unlink(missing_ok=True)
         print(f"sweep {corner}: ngspice on {deck}", flush=True)
         started[corner] = (ngspice(deck), deck)
@@ -354,7 +388,7 @@ def run(corners=("typ", "slow"), root=None):
     sweeps = {}
     for corner, (process, deck) in started.items():
         finish(process, deck)
-        sweeps[corner] = parse(deck.parent / "results.txt", corner)
+        sweeps[corner] = parse(deck.parent / "results.txt", corner, fraction)
         count = sum(len(points) for points in sweeps[corner].points.values())
         print(f"sweep {corner}: {count} device points, {len(sweeps[corner].steering)} steering points", flush=True)
     return sweeps

@@ -200,6 +200,15 @@ def test_committed_tail_is_the_densest_within_its_drain():
     assert chosen.vgs - chosen.vth <= TAIL_DRAIN["slow"] < above.vgs - above.vth
 
 
+def test_committed_pair_is_the_densest_that_steers():
+    runs = density.load(CASES)
+    choice = density.pick(runs)["pair"]
+    n = GRID.index(choice.density)
+    chosen, above = (runs["slow"].steer(GRID[k]) for k in (n, n + 1))
+    print(f"pair: {choice.density:.4g} mA/um steers {chosen:.2%}, next {above:.2%}")
+    assert chosen >= density.PAIR_STEERING > above
+
+
 def test_missing_sweep_output_fails(tmp_path):
     shutil.copy(CASES / "typ.txt", tmp_path / "typ.txt")
     with pytest.raises(SweepError, match="no sweep results"):

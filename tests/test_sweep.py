@@ -141,6 +141,97 @@ def test_current_limit(tmp_path, scale, holds):
             sweep.parse(path, "slow")
 
 
+# Steering loads
+
+def test_deck_loads_every_steering_drain(tmp_path):
+    deck = sweep.write_deck("slow", tmp_path).read_text().splitlines()
+    vdd = kit.CORNERS["slow"]["vdd"]
+    assert f"Vdd_steer steer_vdd 0 dc {vdd:.6f}" in deck
+    for n in sweep.CANDIDATES:
+        resistance = 0.3 * vdd / (sweep.GRID[n] * 1e-3)
+        for side in ("a", "b"):
+            fields = next(line for line in deck if line.startswith(f"R_steer_{n}_{side} ")).split()
+            assert fields[1:3] == ["steer_vdd", f"steer_{n}_r{side}"]
+            assert float(fields[3]) == pytest.approx(resistance, rel=1e-6)
+            meter = next(line for line in deck if line.startswith(f"Vd{side}_steer_{n} ")).split()
+            assert meter[1:3] == [f"steer_{n}_r{side}", f"steer_{n}_d{side}"]
+    print(f"{len(sweep.CANDIDATES)} steering pairs, each drain loaded from VDD")
+
+
+def test_load_follows_k():
+    assert sweep.steering_load("typ", 16, 0.25) == pytest.approx(0.25 * 1.2 / 2e-5)
+    assert sweep.steering_load("typ", 16) == pytest.approx(0.3 * 1.2 / 2e-5)
+
+
+def test_held_drains_fail(tmp_path):
+    # Drains pinned at the common mode, as a sweep without loads would leave them
+    line = line_of("slow.txt", "steer 16 ")
+    fields = line.split()
+    middle = kit.CORNERS["slow"]["vdd"] * (1 - 0.3 / 2)
+    fields[4:6] = [f"{middle:.6f}", f"{middle:.6f}"]
+    path = copy_with(tmp_path, "slow.txt", line, " ".join(fields))
+    with pytest.raises(SweepError, match="steering point 16 has its on drain at 0.9180 V"):
+        sweep.parse(path, "slow")
+
+
+@pytest.mark.parametrize("side, offset, holds", [
+    (5, 0.0009, True), (5, 0.0011, False), (4, -0.0009, True), (4, -0.0011, False),
+])
+def test_steering_drain_limit(tmp_path, side, offset, holds):
+    line = line_of("slow.txt", "steer 20 ")
+    fields = line.split()
+    fields[side] = f"{float(fields[side]) + offset:.6f}"
+    path = copy_with(tmp_path, "slow.txt", line, " ".join(fields))
+    if holds:
+        sweep.parse(path, "slow")
+    else:
+        with pytest.raises(SweepError, match=f"steering point 20 has its {'off' if side == 5 else 'on'} drain"):
+            sweep.parse(path, "slow")
+
+
+def test_missing_swing_fails(tmp_path):
+    path = copy_with(tmp_path, "slow.txt", "swing 0.3\n", "")
+    with pytest.raises(SweepError, match="no swing line"):
+        sweep.parse(path, "slow")
+
+
+def test_other_k_fails():
+    with pytest.raises(SweepError, match="sized for k = 0.3, not 0.33"):
+        sweep.parse(CASES / "slow.txt", "slow", fraction=0.33)
+
+
+def test_loads_cost_steering(tmp_path):
+    # At 0.028 mA/um a pair passes 95% with its drains held at the common mode and fails it
+    # with loads, because the off half's drain rises to VDD
+    n, corner = 18, "slow"
+    vdd = kit.CORNERS[corner]["vdd"]
+    middle = vdd - sweep.swing(corner) / 2
+    tail = sweep.GRID[n] * 1e-3
+    card = sweep.device_card("pair")
+    sweep.write_spiceinit(tmp_path)
+    lines = sweep.header_lines(corner) + [f"Vdd_steer steer_vdd 0 dc {vdd:.6f}"]
+    lines += sweep.steering_lines(n, corner)
+    lines += [
+        f"Xheld_on held_da ga held_s 0 {card}",
+        f"Xheld_off held_db gb held_s 0 {card}",
+        f"Vga ga 0 dc {vdd:.6f}",
+        f"Vgb gb 0 dc {vdd - sweep.STEER_INPUT:.6f}",
+        f"Vda held_da 0 dc {middle:.6f}",
+        f"Vdb held_db 0 dc {middle:.6f}",
+        f"I_held held_s 0 dc {tail:.6e}",
+        ".control", "op",
+        f"echo \"$&i(vda_steer_{n}) $&i(vda)\" > shares.txt",
+        ".endc", ".end", "",
+    ]
+    deck = tmp_path / "steer.cir"
+    deck.write_text("\n".join(lines))
+    sweep.finish(sweep.ngspice(deck), deck)
+    loaded, held = (float(text) for text in (tmp_path / "shares.txt").read_text().split())
+    loaded, held = loaded / tail, -held / tail
+    print(f"pair at {sweep.GRID[n]:.4f} mA/um, slow: {held:.2%} with held drains, {loaded:.2%} with loads")
+    assert held >= 0.95 > loaded
+
+
 # fT against a hand calculation and a second measurement
 
 @pytest.fixture(scope="module")

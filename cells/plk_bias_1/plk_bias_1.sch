@@ -32,8 +32,8 @@ N 200 -580 260 -580 {lab=rep}
 C {devices/lab_pin.sym} 260 -580 0 1 {name=l2 sig_type=std_logic lab=rep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -520 0 0 {name=M1
 l=0.13u
-w=7.02u
-ng=6
+w=8.8u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 200 -480 0 1 {name=l5 sig_type=std_logic lab=rs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -440 0 0 {name=M2
 l=0.13u
 w=4.8u
-ng=4
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 200 -400 0 1 {name=l8 sig_type=std_logic lab=rt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -360 0 0 {name=M3
 l=0.3u
 w=19.8u
-ng=18
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -85,7 +85,7 @@ N 400 -610 400 -590 {lab=ckh}
 C {devices/lab_pin.sym} 400 -600 0 1 {name=l12 sig_type=std_logic lab=ckh}
 C {sg13g2_pr/rppd.sym} 400 -560 0 0 {name=R3
 w=0.5e-6
-l=5.96e-6
+l=4.75e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -96,7 +96,7 @@ N 400 -530 400 -510 {lab=ref}
 C {devices/lab_pin.sym} 400 -520 0 1 {name=l13 sig_type=std_logic lab=ref}
 C {sg13g2_pr/rppd.sym} 400 -480 0 0 {name=R4
 w=0.5e-6
-l=20.59e-6
+l=21.80e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 400 -420 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 1 {name=M6
 l=0.5u
 w=8.0u
-ng=4
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 670 -640 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -640 0 0 {name=M7
 l=0.5u
 w=8.0u
-ng=4
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 800 -640 3 1 {name=l17 sig_type=std_logic lab=amp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -520 0 0 {name=M4
 l=0.5u
 w=2.0u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 730 -520 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -520 0 1 {name=M5
 l=0.5u
 w=2.0u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 800 -370 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -400 0 0 {name=M8
 l=2.0u
 w=14.4u
-ng=12
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

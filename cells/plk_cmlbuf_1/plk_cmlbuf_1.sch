@@ -65,16 +65,16 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -280 0 0 {name=M1
 l=0.13u
-w=7.02u
-ng=6
+w=8.8u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -280 0 1 {name=M2
 l=0.13u
-w=7.02u
-ng=6
+w=8.8u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -82,7 +82,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3
 l=0.13u
 w=2.4u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -90,7 +90,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -120 0 0 {name=M4
 l=0.3u
 w=19.8u
-ng=18
+ng=22
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

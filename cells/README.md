@@ -1,6 +1,6 @@
 # Cells
 
-Each cell has its own folder with the xschem schematic (`CELL.sch`) and symbol (`CELL.sym`). You netlist a cell with `plisk build CELL --netlist-only`, which writes `build/netlist/CELL.spice` as a `.subckt` in the port order of the symbol. The layout is drawn from that netlist, so the instance and net names below are the ones the layout must carry.
+Each cell has its own folder with the xschem schematic (`CELL.sch`) and symbol (`CELL.sym`). You netlist a cell with `plisk build CELL --netlist-only`, which writes `build/netlist/CELL.spice` as a `.subckt` in the port order of the symbol. The layout is drawn from that netlist, so the instance and net names below are the ones the layout must carry. Every device is drawn with exactly the finger count (`ng`) of its schematic.
 
 ## plk_cmlbuf_1
 
@@ -13,71 +13,85 @@ The buffer is a resistively loaded pair (XM1, XM2) on a tail (XM4) biased from V
 | VBN | in | tail bias from plk_bias_1 |
 | VDD, VSS | supply | |
 
-| Instance | Device | Terminals | w (um) | l (um) | ng | m |
+| Instance | Device | Terminals | w (um) | l (um) | ng | Finger (um) |
 |---|---|---|---|---|---|---|
-| XR1 | rppd | VDD, X, body VSS | 0.5 | 3.0 | | 1 |
-| XR2 | rppd | VDD, X_N, body VSS | 0.5 | 3.0 | | 1 |
-| XM1 | sg13_lv_nmos | X_N, A, src | 7.02 | 0.13 | 6 | 1 |
-| XM2 | sg13_lv_nmos | X, A_N, src | 7.02 | 0.13 | 6 | 1 |
-| XM3 | sg13_lv_nmos | src, VDD, tail | 2.4 | 0.13 | 2 | 1 |
-| XM4 | sg13_lv_nmos | tail, VBN, VSS | 19.8 | 0.3 | 18 | 1 |
+| XR1 | rppd | VDD, X, body VSS | 0.5 | 3.0 | | |
+| XR2 | rppd | VDD, X_N, body VSS | 0.5 | 3.0 | | |
+| XM1 | sg13_lv_nmos | X_N, A, src | 8.8 | 0.13 | 10 | 0.88 |
+| XM2 | sg13_lv_nmos | X, A_N, src | 8.8 | 0.13 | 10 | 0.88 |
+| XM3 | sg13_lv_nmos | src, VDD, tail | 2.4 | 0.13 | 4 | 0.6 |
+| XM4 | sg13_lv_nmos | tail, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
 
-XM1 and XM2 are drawn as one merged device with twelve fingers of 1.17 um, interleaved in pairs of fingers on a shared source. XM4 has eighteen fingers of 1.1 um. The lower band therefore holds 14 gates at L = 0.13 um and 18 at L = 0.3 um, more than twice as many as in the first sizing. XM3 and XM4 can share their `tail` diffusion, because that node needs no contact.
+Every device has m = 1. XM1 and XM2 are drawn as one merged device with twenty fingers of 0.88 um, interleaved in pairs of fingers on a shared source. The lower band therefore holds 24 gates at L = 0.13 um and 22 at L = 0.3 um. XM3 and XM4 can share their `tail` diffusion, because that node needs no contact.
 
 ## plk_bias_1
 
-The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.87 VDD and `ref` at 0.67 VDD, so the loop holds the product of tail current and load at k VDD with k = 0.33. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
+The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.87 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
 
 | Port | Direction | Function |
 |---|---|---|
 | VBN | out | tail bias |
 | VDD, VSS | supply | |
 
-| Instance | Device | Terminals | w (um) | l (um) | ng | m |
+| Instance | Device | Terminals | w (um) | l (um) | ng | Finger (um) |
 |---|---|---|---|---|---|---|
-| XR1 | rppd | VDD, rep, body VSS | 0.5 | 3.0 | | 1 |
-| XM1 | sg13_lv_nmos | rep, VDD, rs | 7.02 | 0.13 | 6 | 1 |
-| XM2 | sg13_lv_nmos | rs, ckh, rt | 4.8 | 0.13 | 4 | 1 |
-| XM3 | sg13_lv_nmos | rt, VBN, VSS | 19.8 | 0.3 | 18 | 1 |
-| XR2 | rppd | VDD, ckh, body VSS | 0.5 | 3.78 | | 1 |
-| XR3 | rppd | ckh, ref, body VSS | 0.5 | 5.96 | | 1 |
-| XR4 | rppd | ref, VSS, body VSS | 0.5 | 20.59 | | 1 |
-| XM4 | sg13_lv_nmos | amp, rep, as | 2.0 | 0.5 | 2 | 1 |
-| XM5 | sg13_lv_nmos | VBN, ref, as | 2.0 | 0.5 | 2 | 1 |
-| XR5 | rppd | as, VSS, body VSS | 0.5 | 20.0 | | 1 |
-| XM6 | sg13_lv_pmos | amp, amp, VDD (body VDD) | 8.0 | 0.5 | 4 | 1 |
-| XM7 | sg13_lv_pmos | VBN, amp, VDD (body VDD) | 8.0 | 0.5 | 4 | 1 |
-| XM8 | sg13_lv_nmos | VSS, VBN, VSS | 14.4 | 2.0 | 12 | 1 |
+| XR1 | rppd | VDD, rep, body VSS | 0.5 | 3.0 | | |
+| XM1 | sg13_lv_nmos | rep, VDD, rs | 8.8 | 0.13 | 10 | 0.88 |
+| XM2 | sg13_lv_nmos | rs, ckh, rt | 4.8 | 0.13 | 6 | 0.8 |
+| XM3 | sg13_lv_nmos | rt, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
+| XR2 | rppd | VDD, ckh, body VSS | 0.5 | 3.78 | | |
+| XR3 | rppd | ckh, ref, body VSS | 0.5 | 4.75 | | |
+| XR4 | rppd | ref, VSS, body VSS | 0.5 | 21.80 | | |
+| XM4 | sg13_lv_nmos | amp, rep, as | 2.0 | 0.5 | 4 | 0.5 |
+| XM5 | sg13_lv_nmos | VBN, ref, as | 2.0 | 0.5 | 4 | 0.5 |
+| XR5 | rppd | as, VSS, body VSS | 0.5 | 20.0 | | |
+| XM6 | sg13_lv_pmos | amp, amp, VDD (body VDD) | 8.0 | 0.5 | 8 | 1.0 |
+| XM7 | sg13_lv_pmos | VBN, amp, VDD (body VDD) | 8.0 | 0.5 | 8 | 1.0 |
+| XM8 | sg13_lv_nmos | VSS, VBN, VSS | 14.4 | 2.0 | 16 | 0.9 |
 
-The topology is the planned one, with no added device. The benches read the replica tail drain as `xdut.rt` (or `xbias.rt`), so the layout must label the net `rt` in the top cell to keep the benches working on extracted netlists.
+Every device has m = 1. The topology is the planned one, with no added device. The benches read the replica tail drain as `xdut.rt` (or `xbias.rt`), so the layout must label the net `rt` in the top cell to keep the benches working on extracted netlists.
 
-The latch is not drawn yet. XM2 copies the latch's clock device, so it keeps its first size (4.8 um, four fingers) until the latch is sized, and `ckh` stands for the high level of the latch's shifted clock. The latch must deliver that level (0.87 VDD) or the divider must be retuned to the latch's own level.
+The amplifier settles with `rep` below `ref` by 19 mV at typ and 10 mV at slow, so the product of tail current and load in the replica is 0.307 VDD at typ and 0.299 VDD at slow, not k VDD. This offset is part of every figure below, and k was chosen with it in place.
+
+The latch is not drawn yet. XM2 copies the latch's clock device, so it keeps its first width (4.8 um) until the latch is sized, and `ckh` stands for the high level of the latch's shifted clock. The latch must deliver that level (0.87 VDD) or the divider must be retuned to the latch's own level.
 
 ## Sizing
 
-Every pair and tail is sized at the densities of `kit/densities.toml`, taken at the tail current of the slow corner. A width is rounded up so that the density stays at or below the table's, with fingers of 0.3 to 1.2 um on a 10 nm grid and an even finger count for the pair halves.
+Every pair and tail is sized at the densities of `kit/densities.toml`, taken at the tail current of the slow corner. A width is rounded up so that the density stays at or below the table's. Every NMOS finger is 0.3 to 0.96 um wide and every PMOS finger at most 1.0 um, on a 10 nm grid, so that the devices fit the row's bands. The pair halves have an even finger count.
 
 | Position | Instances | Current, slow (uA) | Density, slow (mA/um) | Density, typ (mA/um) | kit/densities.toml (mA/um) |
 |---|---|---|---|---|---|
-| Pair | XM1, XM2 of plk_cmlbuf_1 | 195.8 | 0.0279 | 0.0354 | 0.0283 |
-| Replica data device | XM1 of plk_bias_1 | 197.6 | 0.0281 | 0.0352 | 0.0283 |
-| Tail, L = 0.3 um | XM4 of plk_cmlbuf_1 | 195.8 | 0.0099 | 0.0126 | 0.0100 |
-| Tail, L = 0.3 um | XM3 of plk_bias_1, unit tails of the benches | 197.6 | 0.0100 | 0.0125 | 0.0100 |
-| Replica clock device | XM2 of plk_bias_1 | 197.6 | 0.041 | 0.052 | 0.0119 (clock) |
+| Pair | XM1, XM2 of plk_cmlbuf_1 | 174.2 | 0.0198 | 0.0254 | 0.0200 |
+| Replica data device | XM1 of plk_bias_1 | 175.5 | 0.0199 | 0.0252 | 0.0200 |
+| Tail, L = 0.3 um | XM4 of plk_cmlbuf_1 | 174.2 | 0.0088 | 0.0113 | 0.0100 |
+| Tail, L = 0.3 um | XM3 of plk_bias_1, unit tails of the benches | 175.5 | 0.0089 | 0.0112 | 0.0100 |
+| Replica clock device | XM2 of plk_bias_1 | 175.5 | 0.037 | 0.046 | 0.0168 (clock) |
 
-The currents are the `tail_ua` figures of the results below. The replica clock device runs at 3.5 times the clock density of the table. It is left at its first size because it must copy the latch's clock device, which is not sized yet.
+The currents are the `tail_ua` figures of the results below. The tails were sized for the higher current of k = 0.33 and were not narrowed when k fell, so they run below the table's density with more overdrive margin. The replica clock device runs at 2.2 times the clock density of the table. It is left at its first width because it must copy the latch's clock device, which is not sized yet.
 
-The width of XM3 in the buffer sets how far the buffer tail current sits from the replica's. In the chain bench at slow, 2.4 um left the worst tail 1.7% from the replica, 2.8 um 2.9% and 3.2 um 5.5%. A width of 2.6 um centred the tails better (1.2% at slow, 1.5% at typ), but it raised the buffer tail to 199.9 uA at slow, which puts the pair above the table's density, so 2.4 um was kept. The tail current follows its drain voltage strongly at slow, because the tail drain sits near 0.16 V there.
+The width of XM3 in the buffer sets how far the buffer tail current sits from the replica's, because the tail current follows its drain voltage strongly at slow, where the tail drain sits near 0.17 V. At 2.4 um in four fingers the worst tail of the chain is 0.7% (typ) and 1.2% (slow) from the replica. A wider XM3 raises the buffer tails above the replica's.
 
-XM8 was doubled to 14.4 um. With the wider tails the loop has more gain, and at 7.2 um the light-load bench at typ swung 12.9% past the final value after the supply step. At 14.4 um that swing is 1.4%, and 28.8 um removed it at the cost of 5 ns more settling at slow.
+XM8 is 14.4 um. At 7.2 um the light-load bench at typ swung 12.9% past the final value after the supply step, in the sizing before this one. Note that XM8 must not be dropped from the layout, since the loop's damping depends on it.
+
+### Choice of k
+
+The chain swing must sit inside the cell swing rows (250 to 450 mV) at both corners. It is about 64 mV higher at typ than at slow and moves by about 10 mV per 0.005 of k at both, so k was set where the margins to the two ends are equal. With XR2 at 3.78 um and XR2 + XR3 + XR4 at 30.33 um, the chain10 bench gives the swings below, and XR3 = 4.75 um puts 68.4 mV below the ceiling at typ and 67.8 mV above the floor at slow. The unit tail (222 and 176 uA) and the tail match (1.2% at slow) stay well inside their limits.
+
+| XR3 (um) | k | swing_mv, typ | swing_mv, slow |
+|---|---|---|---|
+| 4.60 | 0.287 | 376.5 | 312.6 |
+| 4.75 | 0.291 | 381.6 | 317.8 |
+| 4.90 | 0.296 | 386.8 | 322.9 |
+
+k is read from `ref` in an operating point of the bias cell at typ. At typ the chain swing is 10 mV above the product of tail current and load, because the high level of the 1010 pattern overshoots VDD by that much.
 
 ### Steering at 250 mV
 
-The pair does not meet 95% steering at 250 mV at the slow corner in the bench (93.8%), although the sweep gives 95.7% at the same density. The sweep holds both drains of its steering pair at VDD - swing/2. In the buffer the off half's drain sits near VDD, and at L = 0.13 um that higher drain voltage lets the off half carry more of the tail. A pair driven with 0.3 VDD steers 98.4% at slow, and the chain settles at 359 mV at slow, so no stage of a chain runs at 250 mV. The density rule was not changed to close the gap.
+A pair driven with 250 mV steers 95.9% of its tail at slow, which meets the 95% rule. The density sweep gives 95.87% at the same density now that its steering pair has resistive loads, so the sweep and the buffer agree. With the drains held at the common mode, the sweep had given 95.7% at 0.028 mA/um, where the buffer steered 93.8%.
 
 ## Benches
 
-The benches place unit tails of the same size as XM3 of plk_bias_1 (19.8 um, L = 0.3 um, 18 fingers) wherever they copy the replica tail. `tests/test_benches.py` runs the decks' own measurements on stand-in cells from `tests/cases/benches/`. A measurement that cannot be taken prints its name without a number, for example a tail match against a replica that reads zero, or a settling time when VBN never leaves its final band.
+The benches place unit tails of the same size as XM3 of plk_bias_1 (19.8 um, L = 0.3 um, 22 fingers) wherever they copy the replica tail. `tests/test_benches.py` runs the decks' own measurements on stand-in cells from `tests/cases/benches/`. A measurement that cannot be taken prints its name without a number, for example a tail match against a replica that reads zero, or a settling time when VBN never leaves its final band.
 
 The ring figure of `plk_bias_1_light` is taken from the end of the 100 ps supply edge. A window that opens at the step would take the level before the step for the first excursion whenever VBN moves further than it kicks.
 
@@ -93,18 +107,18 @@ signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
 
 | Bench | Figure | typ | slow | Target |
 |---|---|---|---|---|
-| plk_bias_1 | tail_ua | 247.3 | 197.6 | 150 to 280 |
-| plk_bias_1 | settle_ns | 16.9 | 29.2 | at most 200 |
-| plk_cmlbuf_1 | tail_ua | 248.8 | 195.8 | 150 to 280 |
-| chain10 | swing_mv | 425.6 | 359.4 | at least 250 |
-| chain10 | tail_match_pct | 0.61 | 1.69 | at most 5 |
-| plk_bias_1_light | settle_ns | 10.5 | 14.1 | |
-| plk_bias_1_light | overshoot_pct | 0.10 | 0 | no ringing |
-| plk_bias_1_light | change_mv | -0.87 | 0.83 | |
-| plk_bias_1_light | kick_mv | 0.12 | 1.77 | |
-| plk_bias_1_light | ring_pct | 1.4 | 0 | no ringing |
-| plk_cmlbuf_1_gain | gm_rl | 2.09 | 1.73 | at least 1.4 at slow |
-| plk_cmlbuf_1_gain | steering_pct | 99.6 | 98.4 | |
-| plk_cmlbuf_1_gain | steering_250mv_pct | 94.3 | 93.8 | at least 95 at slow, not met |
+| plk_bias_1 | tail_ua | 221.8 | 175.5 | 150 to 280 |
+| plk_bias_1 | settle_ns | 16.2 | 27.5 | at most 200 |
+| plk_cmlbuf_1 | tail_ua | 223.3 | 174.2 | 150 to 280 |
+| chain10 | swing_mv | 381.6 | 317.8 | at least 250, and 250 to 450 for the swing rows |
+| chain10 | tail_match_pct | 0.68 | 1.18 | at most 5 |
+| plk_bias_1_light | settle_ns | 10.5 | 13.8 | |
+| plk_bias_1_light | overshoot_pct | 0.07 | 0 | no ringing |
+| plk_bias_1_light | change_mv | -1.15 | 0.02 | |
+| plk_bias_1_light | kick_mv | 0.39 | 0.94 | |
+| plk_bias_1_light | ring_pct | 0.87 | 0 | no ringing |
+| plk_cmlbuf_1_gain | gm_rl | 2.07 | 1.72 | at least 1.4 at slow |
+| plk_cmlbuf_1_gain | steering_pct | 99.8 | 99.1 | |
+| plk_cmlbuf_1_gain | steering_250mv_pct | 96.4 | 95.9 | at least 95 at slow |
 
-The light-load bench holds one unit tail on VBN with no wire. After power-up VBN rises without ringing at both corners. A 20 mV step down on VDD kicks VBN through the mirror within the supply edge, and the loop returns it to within a millivolt of its old value. Note that XM8 must not be dropped from the layout, since the loop's damping depends on it.
+The light-load bench holds one unit tail on VBN with no wire. After power-up VBN rises without ringing at both corners. A 20 mV step down on VDD kicks VBN through the mirror within the supply edge, and the loop returns it to within 1.2 mV of its old value.

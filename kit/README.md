@@ -105,7 +105,11 @@ Each position is swept at 33 densities from 0.00125 to 0.32 mA/um in quarter-oct
 
 The tails are drawn at L = 0.3 um for output resistance and matching, so they are swept at that length. Above 0.16 mA/um neither the clock pair nor the long tail can carry its current at its drain voltage with the gate at 2.5 V, so those points are left out.
 
-The sweep records VGS, VTH, gm, gds and Cgg at every point. Cgg is taken from the gate current of a 1 MHz AC run, and fT = gm / (2 pi Cgg). For the pair it also records the share of an ideal tail that the on device takes with its gates at VDD and VDD - 0.25 V. Each results file records the gate length of every position. The parser rejects a results file with a missing, repeated, unparsed or non-finite entry, a gate length other than the position's own, a fixed terminal more than 1 mV from its level, or a current more than 2% from its target.
+The sweep records VGS, VTH, gm, gds and Cgg at every point. Cgg is taken from the gate current of a 1 MHz AC run, and fT = gm / (2 pi Cgg). For the pair it also records the share of an ideal tail that the on device takes with its gates at VDD and VDD - 0.25 V. Each drain of that steering pair is loaded from VDD by an ideal resistor R_L = swing / I_tail, as in a real stage. The off half's drain therefore sits near VDD, and at L = 0.13 um that higher drain voltage lets it carry more of the tail than it would at the common mode. With both drains held at VDD - swing/2, a pair at 0.028 mA/um steers 95.7% at slow, while with loads it steers 93.9% (`test_loads_cost_steering` in `tests/test_sweep.py` prints both).
+
+k in the sweep is the product of tail current and load over VDD. In `plk_bias_1` that product sits at 0.299 VDD at slow and 0.307 VDD at typ, which is above the divider's k of 0.29 because of the offset of the bias amplifier (see `cells/README.md`). The sweep therefore keeps k = 0.3. It is `SWING_FRACTION` in `plisk/sweep.py`, and the picker takes its swing from the same value.
+
+Each results file records the gate length of every position and the k that the loads were sized for. The parser rejects a results file with a missing, repeated, unparsed or non-finite entry, a gate length or k other than the expected one, a fixed terminal more than 1 mV from its level, a steering drain more than 1 mV from VDD less its load drop, or a current more than 2% from its target.
 
 ### Rules
 
@@ -126,13 +130,13 @@ These figures come from `python -m plisk.sweep`. VGS and gm R_L are at slow, fT 
 
 | Position | Density (mA/um) | Deciding rule | VGS slow (V) | VGS typ (V) | gm R_L | fT typ (GHz) |
 |---|---|---|---|---|---|---|
-| `pair` | 0.0283 | steering, 95.7% | 0.709 | 0.706 | 1.60 | 23.8 |
+| `pair` | 0.0200 | steering, 95.9% | 0.673 | 0.674 | 1.78 | 19.2 |
 | `quad` | 0.0100 | gm R_L at a quarter of the tail, 1.33 | 0.627 | 0.634 | 2.22 at half | 12.2 |
-| `clock` | 0.0119 | VGS - VTH of 0.166 V in 0.181 V | 0.654 | 0.638 | | 11.0 |
+| `clock` | 0.0168 | VGS - VTH of 0.209 V in 0.217 V | 0.697 | 0.676 | | 12.7 |
 | `tail` (L = 0.3 um) | 0.0100 | VGS - VTH of 0.182 V in 0.19 V | 0.503 | 0.481 | | 6.0 |
 
-Note that the pair's gain alone would allow 0.040 mA/um (gm R_L 1.42), and that the steering rule holds it to 0.028 mA/um. The quad is therefore 2.8 times as wide as the pair. The long tail has a lower threshold than the short devices at slow (0.32 V against 0.47 V at L = 0.13 um), and the next step of the grid (0.0119 mA/um) needs 0.204 V of overdrive, so a tail is about 2.8 times as wide as the pair it feeds.
+The pair's gain alone would allow 0.040 mA/um (gm R_L 1.42). The steering rule holds it to 0.020 mA/um, because the next step of the grid (0.0238 mA/um) steers 94.99%. The quad and the tails are therefore about twice as wide as the pair. The clock pair gains room from the lower VGS of the pair. The long tail has a lower threshold than the short devices at slow (0.32 V against 0.47 V at L = 0.13 um), and the next step of the grid (0.0119 mA/um) needs 0.204 V of overdrive.
 
 ### Tests
 
-`tests/test_density.py` holds the picker to each limit from both sides on synthetic sweeps and checks that the committed runs in `tests/cases/sweep/` give this table. `tests/test_sweep.py` checks the parser on broken copies of those runs, including a tail swept at the pair's length, and checks that every position is netlisted at its own length. It also runs the typ sweep and compares fT of the pair at 0.04 mA/um with gm / (2 pi Cgg) from the raw results and with the frequency where |i_d / i_g| crosses 1 in a separate AC run (29.2 and 32.9 GHz). The two must agree within 20%. When you rewrite the table, copy `build/sweep/typ/results.txt` and `build/sweep/slow/results.txt` to `tests/cases/sweep/typ.txt` and `slow.txt`, and make the broken copies `slow_garbled.txt` and `slow_nan.txt` from the new `slow.txt` as their first lines describe.
+`tests/test_density.py` holds the picker to each limit from both sides on synthetic sweeps and checks that the committed runs in `tests/cases/sweep/` give this table, with the pair and the tail each at the densest step that passes its deciding rule. `tests/test_sweep.py` checks the parser on broken copies of those runs, including a tail swept at the pair's length, a steering pair with its drains held at the common mode and a run for another k, and checks that every position is netlisted at its own length and every steering drain has its load. It runs one pair at 0.028 mA/um at slow with held drains and with loads, which must give at least 95% and less than 95%. It also runs the typ sweep and compares fT of the pair at 0.04 mA/um with gm / (2 pi Cgg) from the raw results and with the frequency where |i_d / i_g| crosses 1 in a separate AC run (29.2 and 32.9 GHz). The two must agree within 20%. When you rewrite the table, copy `build/sweep/typ/results.txt` and `build/sweep/slow/results.txt` to `tests/cases/sweep/typ.txt` and `slow.txt`, and make the broken copies `slow_garbled.txt` and `slow_nan.txt` from the new `slow.txt` as their first lines describe.

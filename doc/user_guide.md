@@ -1,0 +1,28 @@
+# Using plisk cells
+
+plisk cells sit in ordinary `sg13g2_stdcell` rows beside the kit's cells. You place them like any row cell, connect every CML pair as a pair, and feed every tail from one `plk_bias_1` through the net `VBN`.
+
+## Signal levels
+
+Every CML pin swings from VDD (high) down by the library swing (low), so any CML output can drive any CML input. A pair is two pins, `X` and `X_N`, and a cell reads only their difference. The swing is set by `plk_bias_1`, which holds the product of tail current and load at k VDD. The value of k and the swing that a chain of buffers settles to are given in `cells/README.md`, with the runs that measured them.
+
+## Bias
+
+`plk_bias_1` drives `VBN`. The net enters each CML cell on a vertical Metal2 pin and is routed like any other net. `VBN` is a gate voltage referred to the VSS of `plk_bias_1`, so every tail current follows the VSS difference between the bias cell and the tail. Keep that difference below 2 mV.
+
+The bias loop is benched at both ends of its load.
+
+| Load on VBN | Bench | Figure |
+|---|---|---|
+| 16 unit tails and 200 um of Metal2 | `benches/plk_bias_1.sp` | settling after power-up (the `plk_bias_1_settle` row) |
+| one unit tail, no wire | `benches/plk_bias_1_light.sp` | settling, overshoot and ringing after power-up and a supply step |
+
+You can therefore connect from 1 to 16 unit tails to one `plk_bias_1`. A larger load has not been benched. Use one `plk_bias_1` per cluster of at most 16 tails.
+
+## Supply rails
+
+A CML cell draws its tail current all the time, so its rails carry constant current. The kit's process specification ("Maximum Current Densities") allows 1 mA per um of Metal1 width above 0.36 um, for 11 years at 105 C, 0.3 mA per contact and 0.4 mA per Via1. The 0.44 um rail therefore carries at most 0.44 mA in each direction. A rail span between two power stripes is fed from both ends, so the CML current of all cells on that span must stay at or below 0.88 mA. Two rows that abut share the rail between them, and that limit covers both rows together. At about 0.2 mA a tail, that is four CML cells per rail span. Add stripes where you need more.
+
+## Routing
+
+A CMOS net that runs beside one half of a CML pair couples its edge into that half only, and a CML pair is only as good as the difference between its halves. Route the two halves of a pair side by side on the same layers, and keep CMOS nets and `VBN` away from CML pairs. The demo block, which is not built yet, is where the routed CML path will be simulated with extracted coupling at both corners.
