@@ -12,7 +12,7 @@ define timed
 @begin=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all cells test pytest signoff corners char block clean
+.PHONY: all cells views test pytest signoff corners char block clean
 
 all: cells
 
@@ -23,6 +23,11 @@ $(PLISK): pyproject.toml
 
 cells: $(PLISK)
 	$(call timed,netlists and layouts,$(PLISK) build $(CELLS))
+
+# Copy the built LEF into the committed views; signoff's rebuilt check compares the two
+views: cells
+	mkdir -p lef
+	cp build/lef/*.lef lef/
 
 test: all
 	$(MAKE) --no-print-directory pytest

@@ -7,7 +7,9 @@ import pytest
 
 from plisk import frame, layout
 from plisk.layout import contacts, netlist
-from plisk.layout.rules import diffusion_contacts, finger_count, gate_contacts
+from plisk.layout.draw import kit_frame, nmos_band, pmos_band
+from plisk.layout.netlist import Device
+from plisk.layout.rules import diffusion_contacts, fingers, gate_contacts
 
 CASES = Path(__file__).parent / "cases" / "layout"
 SITE = 480
@@ -23,6 +25,21 @@ def build(cell, out):
 def buffer(tmp_path_factory):
     gds, lef = build("plk_cmlbuf_1", tmp_path_factory.mktemp("cmlbuf"))
     return gds
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    gds, lef = build("plk_bias_1", tmp_path_factory.mktemp("bias"))
+    return gds
+
+
+def edited(tmp_path, cell, old, new):
+    """Copy of a test netlist with one device line changed."""
+    text = (CASES / f"{cell}.spice").read_text()
+    assert old in text
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def pins(gds, cell):
@@ -69,11 +86,98 @@ def test_buffer_pins_on_grid(buffer):
             assert box.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
 
 
-@pytest.mark.xfail(strict=True, reason="plk_bias_1 has no layout generator yet")
-def test_bias_builds(tmp_path):
-    gds, lef = build("plk_bias_1", tmp_path)
-    assert frame.check(gds, "plk_bias_1") == []
-    assert contacts.check(gds, "plk_bias_1") == []
+def test_bias_frame(bias):
+    print("checking the row frame of plk_bias_1", flush=True)
+    assert frame.check(bias, "plk_bias_1") == []
+
+
+def test_bias_contacts(bias):
+    print("counting contacts of plk_bias_1", flush=True)
+    assert contacts.check(bias, "plk_bias_1") == []
+
+
+def test_bias_pins_and_rt_label(bias):
+    found = pins(bias, "plk_bias_1")
+    assert set(found) == {"VBN", "VDD", "VSS"}
+    for box in found["VBN"]:
+        print(f"VBN at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
+        assert box.center().x % SITE == 0 and box.height() > box.width()
+    ly = db.Layout()
+    ly.read(str(bias))
+    labels = [shape.text.string for shape in ly.cell("plk_bias_1").shapes(ly.layer(10, 25)).each() if shape.is_text()]
+    assert "rt" in labels
+
+
+def test_bias_fingers_equal_the_schematic(bias):
+    drawn = {name: len(row.units) * 2 for name, row in
+             layout.generate("plk_bias_1", CASES / "plk_bias_1.spice")[2].items()}
+    print(drawn, flush=True)
+    ports, devices = netlist.read(CASES / "plk_bias_1.spice", "plk_bias_1")
+    for name, count in drawn.items():
+        expected = sum(devices[part].ng for part in name.split("/"))
+        assert count == expected, name
+
+
+def test_nmos_finger_too_wide_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_bias_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM3" in str(error.value) and "largest finger is 0.960 um" in str(error.value)
+
+
+def test_pmos_finger_over_the_capacitor_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=8")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_bias_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM6" in str(error.value) and "0.860 um" in str(error.value)
+
+
+def test_pmos_finger_past_its_band_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=6")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_bias_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM6" in str(error.value) and "PMOS band, whose largest finger is 1.240 um" in str(error.value)
+
+
+def test_unequal_mirror_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "XM7 VBN amp VDD VDD sg13_lv_pmos w=8.0u", "XM7 VBN amp VDD VDD sg13_lv_pmos w=7.0u")
+    with pytest.raises(layout.LayoutError, match="XM6 and XM7 must be equal"):
+        layout.build("plk_bias_1", path, tmp_path)
+
+
+def test_buffer_finger_too_wide_fails(tmp_path):
+    path = edited(tmp_path, "plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_cmlbuf_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM4" in str(error.value) and "ng = 22 would fit" in str(error.value)
+
+
+def test_odd_finger_count_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "w=4.8u l=0.13u ng=6", "w=4.8u l=0.13u ng=5")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_bias_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM2" in str(error.value) and "odd" in str(error.value)
+
+
+def test_missing_device_fails(tmp_path):
+    text = (CASES / "plk_bias_1.spice").read_text()
+    path = tmp_path / "plk_bias_1.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XM8")) + "\n")
+    with pytest.raises(layout.LayoutError):
+        layout.build("plk_bias_1", path, tmp_path)
+
+
+def test_rewired_device_fails(tmp_path):
+    path = edited(tmp_path, "plk_bias_1", "XM5 VBN ref as VSS", "XM5 VBN ref rs VSS")
+    with pytest.raises(layout.LayoutError) as error:
+        layout.build("plk_bias_1", path, tmp_path)
+    print(error.value, flush=True)
+    assert "XM5" in str(error.value)
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -88,7 +192,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_garbled_netlist_fails(tmp_path):
     path = tmp_path / "plk_cmlbuf_1.spice"
-    text = (CASES / "plk_cmlbuf_1.spice").read_text().replace("w=7.02u l=0.13u ng=6", "w=wide l=0.13u ng=6")
+    text = (CASES / "plk_cmlbuf_1.spice").read_text().replace("w=8.8u l=0.13u ng=10", "w=wide l=0.13u ng=10")
     path.write_text(text)
     with pytest.raises(netlist.NetlistError):
         layout.build("plk_cmlbuf_1", path, tmp_path)
@@ -114,7 +218,28 @@ def test_gate_contacts():
     assert gate_contacts(300) == 3
 
 
-def test_finger_count_folds_wide_fingers():
-    assert finger_count(4800, 4, 835) == (6, 800)
-    assert finger_count(4800, 4, 1200) == (4, 1200)
-    assert finger_count(4800, 4, 1195) == (6, 800)
+def finger_device(w, ng):
+    return Device(name="XM9", kind="nmos", nets={}, w=w, l=130, ng=ng)
+
+
+def test_band_limits():
+    bands = nmos_band(kit_frame()), pmos_band(kit_frame())
+    print(f"NMOS {bands[0]}, PMOS {bands[1]} nm", flush=True)
+    assert bands == ((480, 1440), (2060, 3300))
+
+
+def test_finger_at_the_limit_passes():
+    assert fingers(finger_device(9600, 10), 960) == (10, 960)
+    assert fingers(finger_device(7400, 10), 960, 740) == (10, 740)
+
+
+def test_finger_just_past_the_limit_fails():
+    with pytest.raises(ValueError, match="XM9.*largest finger is 0.960 um; ng = 12 would fit"):
+        fingers(finger_device(9650, 10), 960)
+    with pytest.raises(ValueError, match="narrower than the 0.740 um"):
+        fingers(finger_device(7350, 10), 960, 740)
+
+
+def test_finger_is_never_re_split():
+    assert fingers(finger_device(4800, 6), 960) == (6, 800)
+    assert fingers(finger_device(4800, 10), 960) == (10, 480)

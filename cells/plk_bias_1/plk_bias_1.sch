@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 400 -420 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -640 0 1 {name=M6
 l=0.5u
 w=8.0u
-ng=8
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 670 -640 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -640 0 0 {name=M7
 l=0.5u
 w=8.0u
-ng=8
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -3,10 +3,10 @@
 from pathlib import Path
 
 from .. import kit
-from . import cmlbuf, netlist
+from . import bias, cmlbuf, netlist
 from .draw import kit_frame
 
-GENERATORS = {module.CELL: module for module in (cmlbuf,)}
+GENERATORS = {module.CELL: module for module in (bias, cmlbuf)}
 
 
 class LayoutError(kit.KitError):

@@ -1,7 +1,7 @@
 """plk_cmlbuf_1 layout"""
 
-from .draw import Canvas, FingerRow, Resistor, SITE, VIA_PAD_LONG, draw_frame
-from .rules import RULES, CONT, finger_count, finger_pitch, ceil_to
+from .draw import Canvas, FingerRow, Resistor, SITE, VIA_PAD_LONG, draw_frame, nmos_band, resistor_top
+from .rules import RULES, CONT, fingers, finger_pitch, ceil_to
 
 CELL = "plk_cmlbuf_1"
 DIRECTIONS = {"A": "INPUT", "A_N": "INPUT", "X": "OUTPUT", "X_N": "OUTPUT", "VBN": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -13,10 +13,7 @@ EDGE_SHIFT = 10
 
 def band(frame):
     """Lowest NMOS Activ, highest NMOS Activ and the top of the rppd poly row, in nm."""
-    low = max(frame.substrate_tie[1] + RULES["Gat.d"] + RULES["Gat.c"], frame.psd_tie[1] + RULES["pSD.j"])
-    high = frame.nwell_bottom - RULES["NW.d"]
-    poly_top = frame.nwell_tie[0] - RULES["Sal.d"] - RULES["Sal.c"]
-    return low, high, poly_top
+    return (*nmos_band(frame), resistor_top(frame))
 
 
 def draw(devices, frame):
@@ -33,12 +30,11 @@ def draw(devices, frame):
     by_net = {load.nets["m"] if load.nets["p"] == "VDD" else load.nets["p"]: load for load in loads}
     out, out_n = pair[1].nets["d"], pair[0].nets["d"]
 
-    # Size fingers to the NMOS band, the pair wide enough for two drain tracks
+    # Check fingers against the NMOS band, the pair wide enough for two drain tracks
     most = activ_top - base
-    least = FingerRow.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
-    pair_fingers, pair_finger = finger_count(pair[0].w, pair[0].ng, most, least)
-    series_fingers, series_finger = finger_count(series.w, series.ng, most)
-    tail_fingers, tail_finger = finger_count(tail.w, tail.ng, most)
+    pair_fingers, pair_finger = fingers(pair[0], most, FingerRow.two_tracks())
+    series_fingers, series_finger = fingers(series, most)
+    tail_fingers, tail_finger = fingers(tail, most)
 
     # Place pins and the X_N load on the left
     x_out_n, x_in, x_in_n = SITE, 2 * SITE, 3 * SITE

@@ -111,6 +111,22 @@ def kit_frame():
     )
 
 
+def nmos_band(frame):
+    """Lowest and highest NMOS Activ in nm."""
+    low = max(frame.substrate_tie[1] + RULES["Gat.d"] + RULES["Gat.c"], frame.psd_tie[1] + RULES["pSD.j"])
+    return low, frame.nwell_bottom - RULES["NW.d"]
+
+
+def pmos_band(frame):
+    """Lowest and highest PMOS Activ in nm."""
+    return frame.nwell_bottom + RULES["NW.c"], frame.psd_pmos[1] - RULES["pSD.i"]
+
+
+def resistor_top(frame):
+    """Top of the rppd poly row, clear of the NWell tie."""
+    return frame.nwell_tie[0] - RULES["Sal.d"] - RULES["Sal.c"]
+
+
 def draw_frame(canvas, frame, width):
     height = frame.height
     canvas.box("prBoundary", 0, 0, width, height)
@@ -141,6 +157,11 @@ class FingerRow:
     """
 
     TRACKS = (165, 575)
+
+    @classmethod
+    def two_tracks(cls):
+        """Narrowest finger that holds both Metal2 tracks over its diffusion."""
+        return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
     def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False):
         self.canvas = canvas

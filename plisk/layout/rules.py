@@ -22,6 +22,7 @@ RULES = {
     "NW.c": 310,      # NWell enclosure of P+ Activ
     "NW.d": 310,      # NWell space to N+ Activ
     "pSD.c": 180,     # pSD enclosure of P+ Activ in NWell
+    "pSD.i": 300,     # pSD enclosure of PFET gate
     "pSD.j": 300,     # pSD space to NFET gate
     "V1.a": 190,      # Via1 width, min and max
     "V1.b": 220,      # Via1 space
@@ -74,19 +75,27 @@ def gate_contacts_per_finger(length):
     return gate_contacts(length) / 2
 
 
-def finger_count(width, fingers, most, least=0):
-    """Fingers to draw for a device of total width nm with at least the schematic's fingers.
+def fingers(device, most, least=0, band="NMOS"):
+    """Finger count and width of a device, exactly as the schematic gives them.
 
-    The count is even, so that every finger pair shares a drain, and each finger is between least and most nm
-    wide and on the 5 nm grid. The total width may then differ from the schematic's by less than 0.5%.
+    The count must be even, so that every finger pair shares a drain. The width is put on the 5 nm grid and must
+    lie between least and most nm; nothing is re-split, so a device that does not fit stops the build.
     """
-    count = max(fingers + fingers % 2, 2)
-    while width / count >= least - 5:
-        finger = round(width / count / 5) * 5
-        if least <= finger <= most and abs(finger * count - width) <= 0.005 * width:
-            return count, finger
-        count += 2
-    raise ValueError(f"no even finger count fits {width} nm in fingers of {least} to {most} nm")
+    count = device.ng
+    exact = device.w / count
+    finger = round(exact / 5) * 5
+    if finger > most:
+        fits = math.ceil(device.w / most)
+        fits += fits % 2
+        raise ValueError(f"{device.name}: fingers of {exact / 1000:.3f} um (w = {device.w / 1000:g} um, ng = {count}) "
+                         f"do not fit the {band} band, whose largest finger is {most / 1000:.3f} um; "
+                         f"ng = {fits} would fit")
+    if finger < least:
+        raise ValueError(f"{device.name}: fingers of {exact / 1000:.3f} um (w = {device.w / 1000:g} um, ng = {count}) "
+                         f"are narrower than the {least / 1000:.3f} um that its routing needs")
+    if count % 2:
+        raise ValueError(f"{device.name}: ng = {count} is odd, and fingers are drawn in pairs that share a drain")
+    return count, finger
 
 
 def ceil_to(value, grid):
