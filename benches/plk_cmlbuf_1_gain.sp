@@ -3,9 +3,10 @@ plk_cmlbuf_1 pair gain and steering
 Vdd VDD 0 {vdd}
 xbias VBN VDD 0 plk_bias_1
 
-* Balanced pair at the common mode of a 0.3 VDD swing
-Vmid mid 0 {0.85*vdd}
-xbalanced mid mid b b_n VBN VDD 0 plk_cmlbuf_1
+* Pair at the common mode of a 0.3 VDD swing, inputs 2 mV apart
+Vplus plus 0 {0.85*vdd+0.001}
+Vminus minus 0 {0.85*vdd-0.001}
+xbalanced plus minus b b_n VBN VDD 0 plk_cmlbuf_1
 
 * Pair driven with 0.3 VDD and with 250 mV
 Vhigh high 0 {vdd}
@@ -17,9 +18,8 @@ xnarrow high small n n_n VBN VDD 0 plk_cmlbuf_1
 .control
 op
 
-* Read gm R_L of one half, with R_L from the drop across its load
-let ids = abs(@n.xbalanced.xm1.nsg13_lv_nmos[ids])
-let gm_rl = @n.xbalanced.xm1.nsg13_lv_nmos[gm]*(v(VDD) - v(b_n))/ids
+* Read gm R_L as the differential gain of the balanced pair
+let gm_rl = (v(b) - v(b_n))/(v(plus) - v(minus))
 echo "gm_rl = $&gm_rl"
 
 * Read the share of the tail in the conducting half from the load drops

@@ -27,10 +27,15 @@ First review
      - blocker
      - Size by gain first (pair gm R_L at least 1.4 at slow and 95% steering,
        quad gm R_L at least 2 at half the tail), then headroom, then fT. Judge
-       every swing after four buffers, add a ten-buffer chain row.
-     - The density picker and its tests (``plisk/density.py``), the
-       ten-buffer chain bench on the schematics (``benches/chain10.sp``).
-       Open: the spec rows with ``plk_c2d_1`` at the head of the chain.
+       every swing after four buffers, add a ten-buffer chain row. The sweep
+       first held the pair's drains at the common mode and so read 95.9%
+       steering where the buffer steered 93.8%. It now loads the pair as the
+       cells do.
+     - The density sweep and picker (``plisk/sweep.py``, ``plisk/density.py``,
+       ``kit/densities.toml``) with their tests. The rows ``chain10_swing``,
+       ``plk_cmlbuf_1_gain`` and ``plk_cmlbuf_1_steering`` of
+       ``signoff/plisk.toml`` on the extracted netlists at typ and slow.
+       Open: the locked swing and chain rows, which start at ``plk_c2d_1``.
    * - R2
      - The divider cannot self-oscillate at 3 GHz at the slow corner, and the
        zero crossings of a decaying ring still read a frequency.
@@ -44,9 +49,9 @@ First review
      - major
      - The replica copies the latch's three-device stack, and every
        two-device cell has an always-on series device.
-     - ``plk_bias_1`` and ``plk_cmlbuf_1`` schematics, with the buffer tail
-       against the replica's in ``benches/chain10.sp``. Open: the latch and
-       the headroom bench.
+     - The row ``chain10_tail_match`` of ``signoff/plisk.toml`` (every buffer
+       tail within 5% of the replica's, typ and slow, extracted). Open: the
+       latch, its tail against the replica's, and the headroom bench.
    * - R4
      - The swing and tail windows closed only in a narrow band of k.
      - major
@@ -58,9 +63,15 @@ First review
      - A bounding box of pSD would put p+ over every NMOS.
      - major
      - The kit edge table records merged bands per cell, and the frame check
-       allows no pSD over the NMOS band.
-     - ``kit/measure_edges.py``, ``plisk/frame.py`` and their tests, with a
-       single-band pSD case that must fail.
+       allows no pSD over the NMOS band. The measurement of the kit's 84
+       cells also showed that the review's statements hold for most cells,
+       not all: the upper pSD band starts at 1.76 um in 72 cells and lower in
+       the others, 10 cells carry some pSD below 1.75 um, and 5 cells
+       overhang NWell by more than 0.24 um. ``kit/README.md`` lists each.
+     - ``kit/measure_edges.py`` and ``plisk/frame.py``, with
+       ``tests/test_frame.py`` (``test_single_band_psd_fails`` must fail a
+       single-band pSD cell). ``plisk build`` runs the frame check on every
+       cell.
    * - R6
      - The static rail drop moves every tail current by about 7% at slow.
      - major
@@ -109,7 +120,10 @@ Second review
      - major
      - Bench power-up and a supply step with one unit tail and no wire, and
        state the allowed range of tails.
-     - ``benches/plk_bias_1_light.sp``.
+     - The rows ``plk_bias_1_light_settle``, ``plk_bias_1_light_overshoot``
+       and ``plk_bias_1_light_ring`` of ``signoff/plisk.toml``, from
+       ``benches/plk_bias_1_light.sp`` on the extracted netlists at typ and
+       slow. The user guide states the benched range of 1 to 16 unit tails.
    * - S3
      - The constant CML current in the Metal1 rails is never checked for
        electromigration.

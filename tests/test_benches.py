@@ -1,5 +1,6 @@
 """Bench measurements on stand-in cells."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -151,3 +152,23 @@ def test_buffer_tail_current(tmp_path):
     found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_switched.sp"],
                    replica_ua=200, tail_ua=230, load=1500)
     assert found["tail_ua"] == pytest.approx(230, rel=1e-4)
+
+
+# Pair gain and steering
+
+def test_gain_and_steering_match_hand_calculation(tmp_path):
+    # Differential gain gm load at balance, and (1 + tanh(gm vid / tail)) / 2 of the tail when switched
+    tail_ua, gm, load = 200, 1e-3, 1500
+    found, _ = run("plk_cmlbuf_1_gain", tmp_path, ["bias_fixed.sp", "cmlbuf_linear.sp"],
+                   replica_ua=tail_ua, tail_ua=tail_ua, gm_pair=gm, load=load)
+    assert found["gm_rl"] == pytest.approx(gm * load, rel=0.01)
+    share = lambda vid: 100 * (1 + math.tanh(gm * vid / (tail_ua * 1e-6))) / 2
+    assert found["steering_pct"] == pytest.approx(share(0.3 * 1.2), abs=0.05)
+    assert found["steering_250mv_pct"] == pytest.approx(share(0.25), abs=0.05)
+
+
+@pytest.mark.parametrize("load, holds", [(1410, True), (1390, False)])
+def test_gain_limit(tmp_path, load, holds):
+    found, _ = run("plk_cmlbuf_1_gain", tmp_path, ["bias_fixed.sp", "cmlbuf_linear.sp"],
+                   replica_ua=200, tail_ua=200, gm_pair=1e-3, load=load)
+    assert (found["gm_rl"] >= 1.4) == holds
