@@ -13,7 +13,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from plisk import kit  # noqa: E402
-from plisk.frame import COLUMNS, EDGE_TABLE, cell_boundary, measure, read_layout  # noqa: E402
+from plisk.frame import COLUMNS, EDGE_TABLE, cell_boundary, measure  # noqa: E402
 
 GDS_NAME = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 LEF_NAME = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -37,7 +37,7 @@ def lef_sizes(path):
 
 
 def measure_kit(gds, lef):
-    layout = read_layout(gds)
+    layout = kit.read_gds(gds)
     sizes = lef_sizes(lef)
     dbu = layout.dbu
     table = {}

@@ -9,17 +9,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit
 from .kit import ROOT, ROW_HEIGHT, SITE_WIDTH, KitError
 
 EDGE_TABLE = ROOT / "kit" / "edges.csv"
 
-LAYERS = {
-    "NWell": (31, 0),
-    "pSD": (14, 0),
-    "nSD": (7, 0),
-    "Activ": (1, 0),
-    "Metal1": (8, 0),
-}
+LAYERS = {name: kit.LAYERS[name] for name in ("NWell", "pSD", "nSD", "Activ", "Metal1")}
 BOUNDARY = (189, 4)
 
 # Any drawn edge, width or centre against the kit's figure (um)
@@ -61,20 +56,6 @@ class KitFrame:
 
 
 # Measurement
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise KitError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
-    if layout.cells() == 0:
-        raise KitError(f"{path}: holds no cells")
-    return layout
-
 
 def layer_region(layout, cell, layer):
     index = layout.find_layer(*layer)
@@ -341,7 +322,7 @@ def check(gds, cell_name, table=EDGE_TABLE):
     """Failures of one cell against the kit's frame. An empty list means the frame holds."""
     try:
         frame = kit_frame(table)
-        layout = read_layout(gds)
+        layout = kit.read_gds(gds)
     except KitError as error:
         return [str(error)]
     if not layout.has_cell(cell_name):

@@ -17,8 +17,54 @@ ROW_HEIGHT = 3.78
 SITE_WIDTH = 0.48
 
 
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "SalBlock": (28, 0),
+    "NWell": (31, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+    "prBoundary": (189, 4),
+}
+
+
 class KitError(RuntimeError):
     pass
+
+
+def read_gds(path):
+    """A GDS file as a klayout.db.Layout; a missing, unreadable or empty file fails."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise KitError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+    if layout.cells() == 0:
+        raise KitError(f"{path}: holds no cells")
+    return layout
+
+
+def gds_cell(path, name):
+    """(layout, cell) of one named cell in a GDS file."""
+    layout = read_gds(path)
+    if not layout.has_cell(name):
+        raise KitError(f"{path}: no cell {name}")
+    return layout, layout.cell(name)
 
 
 def pdk_root():

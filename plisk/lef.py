@@ -6,12 +6,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .kit import KitError, gds_cell
+
 METALS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
 BOUNDARY = (189, 4)
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
-class LefError(RuntimeError):
+class LefError(KitError):
     pass
 
 
@@ -33,18 +35,7 @@ def rectangles(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
-def read_cell(gds, cell_name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"{gds}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: not readable ({str(error).splitlines()[0]})") from None
-    if not layout.has_cell(cell_name):
-        raise LefError(f"{gds}: no cell {cell_name}")
-    return layout, layout.cell(cell_name)
+read_cell = gds_cell
 
 
 def pins_and_obstructions(layout, cell):
@@ -140,7 +131,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sys.stdout.write(write(args.gds, args.cell))
-    except LefError as error:
+    except KitError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from plisk import layout, lef
+from plisk.kit import KitError
 
 CASES = Path(__file__).parent / "cases" / "layout"
 CELL = "plk_cmlbuf_1"
@@ -53,14 +54,14 @@ def test_other_metal_under_obs(built):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(lef.LefError):
+    with pytest.raises(KitError, match="no such GDS"):
         lef.write(tmp_path / "none.gds", CELL)
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a stream file" * 10)
-    with pytest.raises(lef.LefError):
+    with pytest.raises(KitError, match="not a readable GDS"):
         lef.write(path, CELL)
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..kit import KitError, gds_cell
 from .rules import diffusion_contacts, gate_contacts
 
 ACTIV = (1, 0)
@@ -14,7 +15,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 
 
-class ContactError(RuntimeError):
+class ContactError(KitError):
     pass
 
 
@@ -39,18 +40,7 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def read(gds, cell_name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise ContactError(f"{gds}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ContactError(f"{gds}: not readable ({str(error).splitlines()[0]})") from None
-    if not layout.has_cell(cell_name):
-        raise ContactError(f"{gds}: no cell {cell_name}")
-    return layout, layout.cell(cell_name)
+read = gds_cell
 
 
 def fingers(gds, cell_name):
@@ -95,7 +85,7 @@ def check(gds, cell_name):
     """Failures of one cell; an empty list means every finger has its full count."""
     try:
         found = fingers(gds, cell_name)
-    except ContactError as error:
+    except KitError as error:
         return [str(error)]
     if not found:
         return [f"{cell_name}: no MOS finger found"]

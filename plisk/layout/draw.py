@@ -4,26 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ..kit import LAYERS
 from .rules import RULES, CONT, CONT_PITCH, diffusion_contacts, finger_pitch, gate_contacts
-
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "SalBlock": (28, 0),
-    "NWell": (31, 0),
-    "EXTBlock": (111, 0),
-    "PolyRes": (128, 0),
-    "prBoundary": (189, 4),
-}
 
 VIA = RULES["V1.a"]
 VIA_PAD_WIDE = VIA + 2 * RULES["V1.c"]
