@@ -38,6 +38,7 @@ def netlist(cell, out_dir=None, source=None):
     source = Path(source or schematic_path(cell))
     if not source.is_file():
         raise NetlistError(f"{cell}: no schematic at {source}")
+    rcfile = kit.xschemrc()
     out_dir = Path(out_dir or kit.BUILD / "netlist")
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{cell}.spice"
@@ -49,7 +50,7 @@ def netlist(cell, out_dir=None, source=None):
     env = dict(os.environ, HOME=str(home), PWD=str(out_dir))
     command = [
         "xschem", "-n", "-s", "-q", "-x",
-        "--rcfile", str(kit.xschemrc()),
+        "--rcfile", str(rcfile),
         "--tcl", "set undo_type memory; set top_is_subckt 1; set spiceprefix 1",
         "-o", str(out_dir), "-N", target.name, str(source),
     ]

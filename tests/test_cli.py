@@ -22,7 +22,8 @@ def test_check_needs_all(capsys):
     assert cli.main(["check"]) == 2
 
 
-def test_kit_missing_fails(monkeypatch, capsys):
+def test_kit_missing_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli.kit, "BUILD", tmp_path)
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     assert cli.main(["build", "plk_cmlbuf_1", "--netlist-only"]) == 2
     assert "no ihp-sg13g2 kit" in capsys.readouterr().err
