@@ -6,12 +6,12 @@ The xschem schematic of each cell is its source. The netlist, layout and LEF are
 
 ## Cells
 
-| Cell | Function | Ports | State |
-|---|---|---|---|
-| plk_bias_1 | Replica bias for every tail | VBN, VDD, VSS | drawn |
-| plk_cmlbuf_1 | CML buffer | A, A_N, X, X_N, VBN, VDD, VSS | drawn |
+| Cell | Function | Ports | Size (um) | Sites |
+|---|---|---|---|---|
+| plk_bias_1 | Replica bias for every tail | VBN, VDD, VSS | 77.76 by 3.78 | 162 |
+| plk_cmlbuf_1 | CML buffer | A, A_N, X, X_N, VBN, VDD, VSS | 33.12 by 3.78 | 69 |
 
-The other cells of the first and second groups are listed in `signoff/pending` until they are drawn.
+The other cells of the first and second groups are listed in `signoff/pending` until they are drawn. Sizes, device tables and bench results are in `cells/README.md`, and the user guide is `doc/user_guide.md`.
 
 ## Set-up and commands
 
@@ -44,3 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 The specification is locked in `signoff/plisk.limits.toml`. It is copied from the project's lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here. `signoff run` compares the copy with the lock.
 
 What is not met or not built yet stands in `signoff/pending`, one row each with its reason. CI prints that list at every run.
+
+## CI
+
+`.ci/run` installs the Debian packages that it uses, checks that the tools and the kit are on the machine, prints `signoff/pending` and calls `make test`. Every step prints its wall time. `make test` is stopped after 55 minutes, so that CI ends within its 60-minute limit, and a run that is stopped fails.

@@ -117,8 +117,29 @@ signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
 | plk_bias_1_light | change_mv | -1.15 | 0.02 | |
 | plk_bias_1_light | kick_mv | 0.39 | 0.94 | |
 | plk_bias_1_light | ring_pct | 0.87 | 0 | no ringing |
-| plk_cmlbuf_1_gain | gm_rl | 2.07 | 1.72 | at least 1.4 at slow |
+| plk_cmlbuf_1_gain | gm_rl | 1.83 | 1.52 | at least 1.4 at slow |
 | plk_cmlbuf_1_gain | steering_pct | 99.8 | 99.1 | |
 | plk_cmlbuf_1_gain | steering_250mv_pct | 96.4 | 95.9 | at least 95 at slow |
 
+The pair's gain `gm_rl` is read as the differential voltage gain of the balanced pair with its inputs 2 mV apart, because a device's own gm cannot be probed in an extracted netlist. It includes the devices' output conductance, so it reads lower than gm times the load.
+
 The light-load bench holds one unit tail on VBN with no wire. After power-up VBN rises without ringing at both corners. A 20 mV step down on VDD kicks VBN through the mirror within the supply edge, and the loop returns it to within 1.2 mV of its old value.
+
+### After extraction
+
+`signoff run signoff/plisk.toml` simulates every row of the specification and of the library's own rows in `signoff/plisk.toml` on the netlists that Magic extracts from the layouts, with wire resistance and capacitance. The figures below are from that run on this commit's layouts (in `build/signoff/plisk/spec/values.csv`).
+
+| Row | Figure | typ | slow | Limit |
+|---|---|---|---|---|
+| plk_bias_1_tail | plk_bias_1.tail_ua | 221.7 | 175.3 | 150 to 280 |
+| plk_bias_1_settle | plk_bias_1.settle_ns | 16.2 | 27.9 | at most 200 |
+| plk_cmlbuf_1_tail | plk_cmlbuf_1.tail_ua | 222.1 | 173.1 | 150 to 280 |
+| chain10_swing | chain10.swing_mv | 376.6 | 315.3 | at least 250 |
+| chain10_tail_match | chain10.tail_match_pct | 0.18 | 1.90 | at most 5 |
+| plk_cmlbuf_1_gain | plk_cmlbuf_1_gain.gm_rl | 1.83 | 1.53 | at least 1.4 |
+| plk_cmlbuf_1_steering | plk_cmlbuf_1_gain.steering_250mv_pct | 96.4 | 95.9 | at least 95 |
+| plk_bias_1_light_settle | plk_bias_1_light.settle_ns | 10.3 | 13.9 | at most 200 |
+| plk_bias_1_light_overshoot | plk_bias_1_light.overshoot_pct | 0.34 | 0.00 | at most 5 |
+| plk_bias_1_light_ring | plk_bias_1_light.ring_pct | 3.4 | 0.0 | at most 5 |
+
+The last seven rows are the library's own. The locked rows for the swing of `plk_cmlbuf_1` and for the chain need `plk_c2d_1` at the head of their chains and stay in `signoff/pending` until it is drawn.
