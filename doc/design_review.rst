@@ -113,7 +113,13 @@ Second review
      - major
      - Route each pair side by side, keep CMOS nets and VBN apart, and
        simulate the routed CML path with extracted coupling at both corners.
-     - Open: the demo block.
+       The case was run on the schematics with ``benches/coupling.sp``
+       (``signoff sim signoff/plisk.toml coupling --schematic``). At slow, X
+       dips by 318 mV and the pair's difference falls from 311 mV to -7 mV,
+       while VBN dips by 19 mV and a tail loses 24% of its current for a
+       moment. The case holds.
+     - Open: the demo block, which must route pairs side by side and simulate
+       its routed CML path. The routing rule stands in the user guide.
    * - S2
      - With one unit tail on VBN the bias loop has a quarter of the bench's
        capacitance, and less phase margin.
@@ -130,10 +136,19 @@ Second review
      - major
      - Check rail and via currents of the routed block against the kit's
        current-density limits, and state the allowed CML current per rail span.
-     - Open: the demo block.
+       The kit's process specification ("Maximum Current Densities") allows
+       1 mA/um in Metal1, so a 0.44 um rail carries 0.44 mA. The plan's 3 mA
+       row fed from stripes 75.6 um apart puts 1.5 mA into each rail end,
+       3.4 times that limit. The case holds.
+     - Open: the demo block. The user guide states the limit of 0.88 mA of
+       CML current per rail span, shared by the two rows on the rail.
    * - S4
      - The plan allowed CI 120 minutes, twice the required 60.
      - minor
      - CI must end within 60 minutes, with the core count stated.
-     - The step times that ``.ci/run`` prints. Open: the budget on two cores
-       with all eleven cells.
+       ``.ci/run`` stops ``make test`` at 55 minutes and fails. With the two
+       cells of the first issue, CI took 384 s on 8 cores and 518 s on 2
+       cores, so 2 cores is the least that CI needs now.
+     - The step times that ``.ci/run`` prints, and the table in the README.
+       Open: the budget on two cores with all eleven cells, which are not
+       built yet.

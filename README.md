@@ -48,3 +48,10 @@ What is not met or not built yet stands in `signoff/pending`, one row each with 
 ## CI
 
 `.ci/run` installs the Debian packages that it uses, checks that the tools and the kit are on the machine, prints `signoff/pending` and calls `make test`. Every step prints its wall time. `make test` is stopped after 55 minutes, so that CI ends within its 60-minute limit, and a run that is stopped fails.
+
+CI needs 2 cores. These times are from `bash .ci/run` with an empty HOME on a clean clone of this library's two cells.
+
+| Cores | Netlists and layouts (s) | pytest (s) | signoff run (s) | Whole CI (s) |
+|---|---|---|---|---|
+| 8 | 2 | 17 | 342 | 384 |
+| 2 (`taskset -c 0,1`) | 1 | 20 | 471 | 518 |
