@@ -54,7 +54,12 @@ def netlist(cell, out_dir=None, source=None):
         "--tcl", "set undo_type memory; set top_is_subckt 1; set spiceprefix 1",
         "-o", str(out_dir), "-N", target.name, str(source),
     ]
-    result = subprocess.run(command, cwd=out_dir, env=env, capture_output=True, text=True, timeout=120)
+    try:
+        result = subprocess.run(command, cwd=out_dir, env=env, capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise NetlistError(f"{cell}: xschem is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{cell}: xschem did not finish within 120 s") from None
     if result.returncode or not target.is_file():
         raise NetlistError(f"{cell}: xschem exited {result.returncode} with no netlist\n{result.stderr[-2000:]}")
     read(target, cell)

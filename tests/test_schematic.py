@@ -47,3 +47,9 @@ def test_other_subckt_is_not_taken(tmp_path):
     path.write_text(".subckt plk_cmlbuf_10 A X VSS\nXM1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     with pytest.raises(schematic.NetlistError, match="holds no .subckt"):
         schematic.read(path, "plk_cmlbuf_1")
+
+
+def test_missing_xschem_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(schematic.NetlistError, match="not on PATH"):
+        schematic.netlist("plk_cmlbuf_1", tmp_path)
