@@ -1,23 +1,16 @@
 """Contact count check tests"""
 
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-from plisk import layout
 from plisk.layout import contacts
 
-CASES = Path(__file__).parent / "cases" / "layout"
 CELL = "plk_cmlbuf_1"
 
 
-@pytest.fixture(scope="module")
-def buffer(tmp_path_factory):
-    out = tmp_path_factory.mktemp("contacts")
-    print(f"building {CELL} into {out}", flush=True)
-    gds, lef = layout.build(CELL, CASES / f"{CELL}.spice", out)
-    return gds
+@pytest.fixture
+def buffer(built_buffer):
+    return built_buffer[0]
 
 
 def drop_contact(gds, target, on_activ):

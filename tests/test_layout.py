@@ -118,28 +118,17 @@ def test_bias_fingers_equal_the_schematic(bias):
         assert count == expected, name
 
 
-def test_nmos_finger_too_wide_fails(tmp_path):
-    path = edited(tmp_path, "plk_bias_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18")
+@pytest.mark.parametrize("old, new, words", [
+    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", ("XM3", "largest finger is 0.960 um")),
+    ("w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=8", ("XM6", "0.860 um")),
+    ("w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=6", ("XM6", "PMOS band, whose largest finger is 1.240 um")),
+])
+def test_finger_too_wide_fails(tmp_path, old, new, words):
+    path = edited(tmp_path, "plk_bias_1", old, new)
     with pytest.raises(layout.LayoutError) as error:
         layout.build("plk_bias_1", path, tmp_path)
     print(error.value, flush=True)
-    assert "XM3" in str(error.value) and "largest finger is 0.960 um" in str(error.value)
-
-
-def test_pmos_finger_over_the_capacitor_fails(tmp_path):
-    path = edited(tmp_path, "plk_bias_1", "w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=8")
-    with pytest.raises(layout.LayoutError) as error:
-        layout.build("plk_bias_1", path, tmp_path)
-    print(error.value, flush=True)
-    assert "XM6" in str(error.value) and "0.860 um" in str(error.value)
-
-
-def test_pmos_finger_past_its_band_fails(tmp_path):
-    path = edited(tmp_path, "plk_bias_1", "w=8.0u l=0.5u ng=10", "w=8.0u l=0.5u ng=6")
-    with pytest.raises(layout.LayoutError) as error:
-        layout.build("plk_bias_1", path, tmp_path)
-    print(error.value, flush=True)
-    assert "XM6" in str(error.value) and "PMOS band, whose largest finger is 1.240 um" in str(error.value)
+    assert all(word in str(error.value) for word in words)
 
 
 def test_unequal_mirror_fails(tmp_path):

@@ -1,22 +1,17 @@
 """LEF writer tests"""
 
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-from plisk import layout, lef
+from plisk import lef
 from plisk.kit import KitError
 
-CASES = Path(__file__).parent / "cases" / "layout"
 CELL = "plk_cmlbuf_1"
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("lef")
-    print(f"building {CELL} into {out}", flush=True)
-    return layout.build(CELL, CASES / f"{CELL}.spice", out)
+@pytest.fixture
+def built(built_buffer):
+    return built_buffer
 
 
 def block(text, start, end):
