@@ -2,7 +2,6 @@
 
 PYTHON ?= .venv/bin/python
 PLISK ?= .venv/bin/plisk
-CELLS := plk_bias_1 plk_cmlbuf_1
 
 # The kit's .spiceinit loads its models through PDK
 export PDK := ihp-sg13g2
@@ -22,7 +21,7 @@ $(PLISK): pyproject.toml
 	touch $@
 
 cells: $(PLISK)
-	$(call timed,netlists and layouts,$(PLISK) build $(CELLS))
+	$(call timed,netlists and layouts,$(PLISK) build --all)
 
 # Copy the built LEF into the committed views; signoff's rebuilt check compares the two
 views: cells

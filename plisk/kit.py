@@ -1,6 +1,7 @@
 """Kit paths and corners."""
 
 import os
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -8,10 +9,23 @@ BUILD = ROOT / "build"
 
 CELLS = ["plk_bias_1", "plk_cmlbuf_1"]
 
-CORNERS = {
-    "typ": {"mos": "mos_tt", "res": "res_typ", "vdd": 1.20, "temp": 25},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "vdd": 1.08, "temp": 125},
-}
+LIMITS = ROOT / "signoff" / "plisk.limits.toml"
+
+
+def _corners(path=LIMITS):
+    """Corners of the locked specification, with the kit's model sections."""
+    corners = {}
+    for corner in tomllib.loads(path.read_text())["corner"]:
+        corners[corner["name"]] = {
+            "mos": f"mos_{corner['process']}",
+            "res": f"res_{corner.get('res', 'typ')}",
+            "vdd": corner["vdd"],
+            "temp": corner["temp"],
+        }
+    return corners
+
+
+CORNERS = _corners()
 
 ROW_HEIGHT = 3.78
 SITE_WIDTH = 0.48
