@@ -72,11 +72,11 @@ def fingers(gds, cell_name):
             counts[side] = contacts.inside(part).count()
             expected[side] = diffusion_contacts(piece.bbox().height())
 
-        # Count contacts on the poly island, shared among its gates
+        # Count contacts on the poly island, one bridge shared among its gates (two, or four on a shared bridge)
         island_region = poly.interacting(db.Region(gate))
         on_island = gates.inside(island_region).count()
         counts["gate"] = contacts.inside(island_region - activ).count() / on_island
-        expected["gate"] = gate_contacts(length) / 2 if on_island == 2 else gate_contacts(length)
+        expected["gate"] = gate_contacts(length) / on_island
         result.append(Finger(box.center().x * layout.dbu, box.center().y * layout.dbu, width, length, counts, expected))
     return result
 

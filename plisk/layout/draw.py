@@ -74,11 +74,13 @@ class Frame:
     psd_overhang: int
     substrate_tie: tuple
     nwell_tie: tuple
+    psd_overhang_most: int
 
 
 def kit_frame():
-    from ..frame import kit_frame as measured
+    from ..frame import kit_frame as measured, read_table
     frame = measured()
+    psd = [row["band"] for row in read_table() if row["band"].layer == "pSD"]
     return Frame(
         height=um(frame.row_height),
         rail=um(frame.rail_width),
@@ -90,6 +92,7 @@ def kit_frame():
         psd_overhang=um(frame.psd_overhang),
         substrate_tie=tuple(um(value) for value in frame.substrate_tie_band),
         nwell_tie=tuple(um(value) for value in frame.nwell_tie_band),
+        psd_overhang_most=um(max(max(-band.x_left, band.x_right) for band in psd)),
     )
 
 
@@ -109,7 +112,18 @@ def resistor_top(frame):
     return frame.nwell_tie[0] - RULES["Sal.d"] - RULES["Sal.c"]
 
 
-def draw_frame(canvas, frame, width):
+def strip_bottom(frame):
+    """Lowest bottom of the compact frame's NWell strip that still holds the NWell tie (NW.e)."""
+    return frame.nwell_tie[0] - RULES["NW.e"]
+
+
+def implant_margin(frame):
+    """Least distance of an rppd implant from a side of a compact cell (pSD.b past the widest kit overhang)."""
+    return RULES["pSD.b"] + frame.psd_overhang_most
+
+
+def draw_frame(canvas, frame, width, wells=None):
+    """Row frame: full, or compact where `wells` gives the inner x of each NWell edge band and the strip bottom."""
     height = frame.height
     canvas.box("prBoundary", 0, 0, width, height)
 
@@ -119,9 +133,23 @@ def draw_frame(canvas, frame, width):
     canvas.pin("VDD", "Metal1", 0, height - half, width, height + half)
 
     # Draw wells and implant bands
-    canvas.box("NWell", -frame.nwell_overhang, frame.nwell_bottom, width + frame.nwell_overhang, frame.nwell_top)
     canvas.box("pSD", -frame.psd_overhang, frame.psd_tie[0], width + frame.psd_overhang, frame.psd_tie[1])
-    canvas.box("pSD", -frame.psd_overhang, frame.psd_pmos[0], width + frame.psd_overhang, frame.psd_pmos[1])
+    if wells is None:
+        canvas.box("NWell", -frame.nwell_overhang, frame.nwell_bottom, width + frame.nwell_overhang, frame.nwell_top)
+        canvas.box("pSD", -frame.psd_overhang, frame.psd_pmos[0], width + frame.psd_overhang, frame.psd_pmos[1])
+    else:
+        left, right, strip = wells
+        if left < RULES["NW.a"] or width - right < RULES["NW.a"] or frame.nwell_top - strip < RULES["NW.a"] \
+                or strip > strip_bottom(frame):
+            raise ValueError(f"the compact frame's NWell bands ({left}, {right}, {strip}) break NW.a or NW.e")
+        canvas.box("NWell", -frame.nwell_overhang, frame.nwell_bottom, left, frame.nwell_top)
+        canvas.box("NWell", right, frame.nwell_bottom, width + frame.nwell_overhang, frame.nwell_top)
+        canvas.box("NWell", 0, strip, width, frame.nwell_top)
+
+        # Continue the kit's upper pSD band over each edge band, pSD.a wide
+        reach = RULES["pSD.a"] - frame.psd_overhang
+        canvas.box("pSD", -frame.psd_overhang, frame.psd_pmos[0], reach, frame.psd_pmos[1])
+        canvas.box("pSD", width - reach, frame.psd_pmos[0], width + frame.psd_overhang, frame.psd_pmos[1])
 
     # Tie substrate and NWell under the rails, one contact a site
     for bottom, top in (frame.substrate_tie, frame.nwell_tie):
@@ -135,7 +163,8 @@ class FingerRow:
 
     Units alternate through `units`, a list of (gate net, inner net). Columns between units carry `outer`.
     For an NMOS row the Activ starts at `base` and the gates are joined above it. A PMOS row is the mirror image,
-    with the Activ ending at `base` and the gates joined below it.
+    with the Activ ending at `base` and the gates joined below it. A mirrored NMOS row drawn with bridges=False
+    stands on the bridges of the row below it, unit over unit, so that each bridge joins four gates.
     """
 
     TRACKS = (165, 575)
@@ -145,8 +174,9 @@ class FingerRow:
         """Narrowest finger that holds both Metal2 tracks over its diffusion."""
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
-    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False):
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True):
         self.canvas = canvas
+        self.bridges = bridges
         self.length = length
         self.finger = finger
         self.units = units
@@ -200,7 +230,7 @@ class FingerRow:
         for column in self.columns[:-1]:
             gate = column + self.pitch // 2 - length // 2
             self.box("GatPoly", gate, -RULES["Gat.c"], gate + length, contact_bottom - RULES["Cnt.d"])
-        for index in range(len(self.units)):
+        for index in range(len(self.units) if self.bridges else 0):
             centre = self.columns[2 * index + 1]
             reach = length + RULES["Cnt.f"] + CONT // 2
             self.box("GatPoly", centre - reach, contact_bottom - RULES["Cnt.d"],

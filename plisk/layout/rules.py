@@ -19,8 +19,12 @@ RULES = {
     "M1.b": 180,      # Metal1 space
     "M1.c1": 50,      # Metal1 endcap enclosure of Cont
     "M1.d": 90000,    # Metal1 area, nm2
+    "NW.a": 620,      # NWell width
     "NW.c": 310,      # NWell enclosure of P+ Activ
     "NW.d": 310,      # NWell space to N+ Activ
+    "NW.e": 240,      # NWell enclosure of N+ Activ (the NWell tie)
+    "pSD.a": 310,     # pSD width
+    "pSD.b": 310,     # pSD space
     "pSD.c": 180,     # pSD enclosure of P+ Activ in NWell
     "pSD.i": 300,     # pSD enclosure of PFET gate
     "pSD.j": 300,     # pSD space to NFET gate
