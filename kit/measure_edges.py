@@ -13,7 +13,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from plisk import kit  # noqa: E402
-from plisk.frame import COLUMNS, EDGE_TABLE, cell_boundary, measure  # noqa: E402
+from plisk.frame import COLUMNS, EDGE_TABLE, TIES, cell_boundary, measure  # noqa: E402
 
 GDS_NAME = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 LEF_NAME = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -98,6 +98,8 @@ def table_text(table, gds):
         "# Command: python kit/measure_edges.py",
         f"# Source: {GDS_NAME} (sha256 {digest})",
         "# Units are um. y is from the cell's lower boundary, x_left and x_right from its left and right boundary.",
+        "# substrate_tie and nwell_tie rows are connected pieces of each tie, so a tie over the whole width is one row"
+        " with x_left <= 0 and x_right >= 0.",
         ",".join(COLUMNS),
     ]
     for name, (width, bands) in table.items():
@@ -167,6 +169,10 @@ def kit_facts(table, extras):
     fact("a substrate tie (Activ in pSD) lies under the VSS rail", [name for name, extra in extras.items() if extra["substrate_tie"]])
     fact("an NWell tie (Activ in NWell without pSD) lies under the VDD rail", [name for name, extra in extras.items() if extra["nwell_tie"]])
     fact("no nSD lies under either rail", [name for name, extra in extras.items() if not extra["nsd_in_zones"]])
+    for layer, title in (("substrate_tie", "substrate tie"), ("nwell_tie", "NWell tie")):
+        pieces = bands_of(layer, TIES[layer])
+        fact(f"the {title} is one piece over the whole cell width",
+             [name for name, bands in pieces.items() if len(bands) == 1 and bands[0].x_left <= 0 and bands[0].x_right >= 0])
 
     vss = bands_of("Metal1", "VSS")
     vdd = bands_of("Metal1", "VDD")

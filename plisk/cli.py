@@ -32,13 +32,14 @@ def build(args):
 
 
 def own_checks(gds, name):
-    """The frame against the kit's edge table, and the contacts of every finger against the rules."""
+    """The declared frame against the kit's edge table, and the contacts of every finger against the rules."""
     from . import frame
-    from .layout import contacts
+    from .layout import GENERATORS, contacts
 
-    failures = frame.check(gds, name) + contacts.check(gds, name)
+    kind = GENERATORS[name].FRAME
+    failures = frame.check(gds, name, kind) + contacts.check(gds, name)
     if not failures:
-        print(f"  {name}: frame holds, every finger has its full contact count", flush=True)
+        print(f"  {name}: {kind} frame holds, every finger has its full contact count", flush=True)
     return failures
 
 

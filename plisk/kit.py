@@ -1,5 +1,7 @@
 """Kit paths and corners."""
 
+import json
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -97,6 +99,32 @@ def tech(*parts):
 
 def ref(*parts):
     return pdk_root().joinpath("libs.ref", *parts)
+
+
+def rule_deck():
+    return tech("klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+
+
+def drc_rules(names):
+    """Named values (um) of the kit's KLayout rule deck, keyed as in its drc_rules table (NW_a, pSD_b)."""
+    path = rule_deck()
+    if not path.is_file():
+        raise KitError(f"{path}: no rule file")
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: not a rule file with a drc_rules table ({error})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: drc_rules is not a table")
+    values = {}
+    for name in names:
+        if name not in table:
+            raise KitError(f"{path}: no rule {name}")
+        value = table[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{path}: rule {name} is {value!r}, not a positive length")
+        values[name] = float(value)
+    return values
 
 
 def stdcell_gds():

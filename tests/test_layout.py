@@ -59,7 +59,7 @@ def pins(gds, cell):
 
 def test_buffer_frame(buffer):
     print("checking the row frame", flush=True)
-    assert frame.check(buffer, "plk_cmlbuf_1") == []
+    assert frame.check(buffer, "plk_cmlbuf_1", layout.GENERATORS["plk_cmlbuf_1"].FRAME) == []
 
 
 def test_buffer_contacts(buffer):
@@ -88,7 +88,7 @@ def test_buffer_pins_on_grid(buffer):
 
 def test_bias_frame(bias):
     print("checking the row frame of plk_bias_1", flush=True)
-    assert frame.check(bias, "plk_bias_1") == []
+    assert frame.check(bias, "plk_bias_1", layout.GENERATORS["plk_bias_1"].FRAME) == []
 
 
 def test_bias_contacts(bias):

@@ -5,6 +5,7 @@ from .draw import (Canvas, FingerRow, Resistor, SITE, TRACK, TRACK_PITCH, VIA_PA
 from .rules import RULES, CONT, fingers, ceil_to
 
 CELL = "plk_bias_1"
+FRAME = "full"
 DIRECTIONS = {"VBN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 DEVICE_GAP = 300
 

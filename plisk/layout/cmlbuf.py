@@ -4,6 +4,7 @@ from .draw import Canvas, FingerRow, Resistor, SITE, VIA_PAD_LONG, draw_frame, n
 from .rules import RULES, CONT, fingers, finger_pitch, ceil_to
 
 CELL = "plk_cmlbuf_1"
+FRAME = "full"
 DIRECTIONS = {"A": "INPUT", "A_N": "INPUT", "X": "OUTPUT", "X_N": "OUTPUT", "VBN": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 DEVICE_GAP = 300
 

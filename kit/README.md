@@ -13,6 +13,10 @@ Each table in this folder is measured from the IHP SG13G2 kit under `$PDK_ROOT` 
 | Metal1 | 8/0 | VSS, VDD | the bands that cover the whole cell width (the rails) |
 | Activ | 1/0 | VSS, VDD | the part under each rail |
 | nSD | 7/0 | VSS, VDD | the part under each rail |
+| `substrate_tie` | Activ inside pSD | VSS | each connected piece under the rail |
+| `nwell_tie` | Activ inside NWell, outside pSD | VDD | each connected piece under the rail |
+
+A tie row is one connected piece of the tie rather than a band, so that a gap in the tie is never hidden. A tie that runs over the whole cell width is a single row with `x_left` and `x_right` both at 0.000 (or past the boundary), while a tie with a gap gives one row for each piece.
 
 To measure the kit again, run the script from the repository root. It prints each statement below with the number of cells that bear it out.
 
@@ -43,12 +47,14 @@ These figures come from `python kit/measure_edges.py` on the GDS whose sha256 is
 | A substrate tie (Activ in pSD) lies under the VSS rail | 84 | holds |
 | An NWell tie (Activ in NWell, outside pSD) lies under the VDD rail | 84 | holds |
 | No nSD lies under either rail | 84 | holds |
+| The substrate tie is one piece over the whole cell width | 84 | holds |
+| The NWell tie is one piece over the whole cell width | 84 | holds |
 
 Note that every departure from the main figures sits inside the cell. At the abutment edges, NWell starts at 1.75 um in all 84 cells.
 
 ## Frame check
 
-`plisk/frame.py` measures a plisk cell in the same way and holds it to the main figures of the table. The main figure is the value that the most kit cells share, and the table is rejected when two values are equally common. You get those figures from `frame.kit_frame()`, which the layout generator uses to draw the frame.
+`plisk/frame.py` measures a plisk cell in the same way as the kit's cells and holds it to the main figures of the table. The main figure is the value that the most kit cells share, and the table is rejected when two values are equally common. You get those figures from `frame.kit_frame()`, which the layout generator uses to draw the frame.
 
 | Figure | Field of `kit_frame()` | Value (um) |
 |---|---|---|
@@ -60,27 +66,69 @@ Note that every departure from the main figures sits inside the cell. At the abu
 | pSD tie band | `psd_tie_band` | -0.18 to 0.18 |
 | pSD PMOS band | `psd_pmos_band_bottom`, `psd_pmos_band_top` | 1.76 to 3.60 |
 | pSD overhang, each side | `psd_overhang` | 0.07 |
+| Largest pSD overhang of any kit cell | `psd_overhang_largest` | 0.30 |
 | Rail width | `rail_width` | 0.44 |
 | Rail centres | `vss_rail_centre`, `vdd_rail_centre` | 0 and 3.78 |
 | Substrate tie Activ | `substrate_tie_band` | -0.15 to 0.15 |
 | NWell tie Activ | `nwell_tie_band` | 3.63 to 3.93 |
+| Ties run over the whole cell width | `substrate_tie_spans_width`, `nwell_tie_spans_width` | yes, both |
 
-To check one cell, run the following. It prints one line for each failure and exits with status 1, or prints `frame holds` and exits with status 0.
+Every layout module in `plisk/layout/` declares its frame beside its cell name, as `FRAME = "full"` or `FRAME = "compact"`, and `plisk build` checks each cell against the frame that it declares. Both `plk_bias_1` and `plk_cmlbuf_1` declare the full frame today. To check one cell, run the following. It prints one line for each failure and exits with status 1, or prints `full frame holds` (or `compact frame holds`) and exits with status 0.
 
 ```
-python -m plisk.frame build/gds/plk_cmlbuf_1.gds plk_cmlbuf_1
+python -m plisk.frame build/gds/plk_cmlbuf_1.gds plk_cmlbuf_1 --frame full
 ```
 
-A cell passes when all of the following hold:
+From Python, `frame.check(gds, cell_name, kind)` returns the same failures as a list, which is empty when the frame holds.
+
+### Both frames
+
+A cell of either frame must meet all of the following:
 
 - prBoundary starts at the origin, is exactly 3.78 um high and is a whole number of 0.48 um sites wide.
+- Each Metal1 rail covers the whole cell width with the main width and centre, and ends at the boundary.
+- A substrate tie (Activ inside pSD) lies under the VSS rail, and an NWell tie (Activ inside NWell and outside pSD) lies under the VDD rail. Each tie must be one connected piece from the left boundary to the right one, because the kit's cells tie over their whole width. A tie is held to this only while the table's main figure says so.
+- No NMOS Activ (Activ outside pSD and outside NWell) lies nearer to NWell than NW.d. Activ that touches NWell counts as a distance of zero.
+- Every rppd body (a GatPoly polygon that overlaps PolyRes, 128/0) and the pSD polygon around it lie wholly inside NWell or wholly outside it. The kit's LVS joins the resistor's substrate marker to both wells, so a body across an NWell edge shorts VDD to VSS.
+
+### Full frame
+
+The full frame is for cells with PMOS devices. Its NWell and upper pSD band run over the whole cell, so it joins the kit's neighbours without a notch.
+
 - NWell is one rectangle, with its bottom, top and overhangs at the main figures.
 - pSD is the two bands of the table, each one rectangle with its edges and overhangs at the main figures.
 - No pSD lies between 0.185 um (the tie band top plus the edge tolerance) and the NWell bottom, over any x.
-- Each Metal1 rail covers the whole cell width with the main width and centre, and ends at the boundary.
-- Activ inside pSD lies under the VSS rail, and Activ inside NWell and outside pSD lies under the VDD rail.
 
-Every edge, width and centre may differ from the main figure by at most 5 nm (`EDGE_TOLERANCE`). The cell's height and width must sit exactly on the row and site grid (`GRID_TOLERANCE`, 0 um). A missing or unreadable GDS, a GDS without the cell, a cell without prBoundary and a missing or unparsed table each fail the check. The kit's own `sg13g2_inv_1` holds the frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole.
+### Compact frame
+
+The compact frame is for cells with NMOS devices alone. NWell is kept to the kit's band at each abutment edge and a strip along the top that holds the NWell tie, so the NMOS region between the edge bands reaches up to the strip.
+
+- NWell is one polygon after merging.
+- Outside each abutment edge, NWell is exactly the kit's band (x = -0.24 to 0 um on the left, W to W + 0.24 um on the right, y = 1.75 to 4.17 um). It continues at that height for at least NW.a inside the boundary, and no NWell lies below 1.75 um within NW.a of the edge.
+- NWell covers the whole width from y = 3.39 um (the NWell tie bottom less NW.e) up to 4.17 um. This strip holds the NWell tie and joins the two edge bands.
+- pSD holds the kit's tie band, whole. Over each edge band it holds the kit's upper band (y = 1.76 to 3.60 um, 0.07 um past the boundary) as one rectangle that is at least pSD.a wide and lies inside NWell.
+- Every other pSD polygon must be an rppd implant (it overlaps PolyRes) that lies wholly inside NWell and keeps 0.61 um from the left and right boundary. Other pSD below the strip, for example over an interior NMOS, fails.
+- Activ inside pSD lies only in the substrate tie under the VSS rail, so the cell holds no PMOS.
+
+The clearance of an rppd implant is pSD.b plus the largest pSD overhang of any kit cell in the table. A filler or decap that abuts the cell brings its own pSD that far past the shared edge.
+
+### Limits
+
+The rule values are read from the kit's KLayout rule deck, `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json` (table `drc_rules`), through `kit.drc_rules()`. The kit figures come from `kit_frame()`.
+
+| Limit | Frame | Value (um) | Source |
+|---|---|---|---|
+| Edge, width or centre against its kit figure | both | 0.005 | `EDGE_TOLERANCE` in `plisk/frame.py` |
+| Cell height and width against the row and site grid | both | 0 | `GRID_TOLERANCE` in `plisk/frame.py` |
+| NMOS Activ to NWell, least | both | 0.31 | `NW_d` |
+| NWell edge band inside the boundary, least width | compact | 0.62 | `NW_a` |
+| NWell strip below the NWell tie, least | compact | 0.24 | `NW_e`, with `nwell_tie_band` |
+| pSD edge band, least width | compact | 0.31 | `pSD_a` |
+| rppd implant to the left and right boundary, least | compact | 0.61 | `pSD_b` (0.31) plus `psd_overhang_largest` (0.30) |
+
+Every limit is applied with `EDGE_TOLERANCE`. A least width, spacing or clearance passes down to 5 nm below its value, a tie may end 5 nm short of the boundary, and pSD that must lie inside NWell may pass its edge by 5 nm. The check fails, rather than passes, on a missing or unreadable GDS, a GDS without the cell, a cell without prBoundary, a missing or unparsed edge table, a missing or unparsed rule deck, a rule missing from the deck and a frame other than `full` or `compact`.
+
+The kit's own `sg13g2_inv_1` holds the full frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole. `tests/test_frame.py` draws a clean cell of each frame with `klayout.db`, and for every limit a case that sits at the tolerance and holds and a case 1 nm past it that fails.
 
 ## Densities
 
