@@ -78,9 +78,8 @@ class Frame:
 
 
 def kit_frame():
-    from ..frame import kit_frame as measured, read_table
+    from ..frame import kit_frame as measured
     frame = measured()
-    psd = [row["band"] for row in read_table() if row["band"].layer == "pSD"]
     return Frame(
         height=um(frame.row_height),
         rail=um(frame.rail_width),
@@ -92,7 +91,7 @@ def kit_frame():
         psd_overhang=um(frame.psd_overhang),
         substrate_tie=tuple(um(value) for value in frame.substrate_tie_band),
         nwell_tie=tuple(um(value) for value in frame.nwell_tie_band),
-        psd_overhang_most=um(max(max(-band.x_left, band.x_right) for band in psd)),
+        psd_overhang_most=um(frame.psd_overhang_largest),
     )
 
 
