@@ -6,9 +6,11 @@ PLISK ?= .venv/bin/plisk
 # The kit's .spiceinit loads its models through PDK
 export PDK := ihp-sg13g2
 
-# Run a step and print its wall time
+SHELL := /bin/bash
+
+# Run a step and print its wall time and the CPU time of all its processes
 define timed
-@begin=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s, exit $$status"; exit $$status
+@TIMEFORMAT="=== $(1): %0R s wall, %0U s user and %0S s system CPU"; time $(2); status=$$?; echo "=== $(1): exit $$status"; exit $$status
 endef
 
 .PHONY: all cells views test pytest signoff corners char block clean

@@ -13,8 +13,8 @@ def buffer(built_buffer):
     return built_buffer[0]
 
 
-def drop_contact(gds, target, on_activ):
-    """Copy of the GDS with one device contact removed, on diffusion or on a gate bridge."""
+def drop_contact(gds, target, on_activ, gates_on_bridge=None):
+    """Copy of the GDS with one device contact removed, on diffusion or on a gate bridge of so many gates."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(CELL)
@@ -23,6 +23,10 @@ def drop_contact(gds, target, on_activ):
     gates = activ & poly
     devices = activ.interacting(gates)
     pads = poly.interacting(gates) - activ
+    if gates_on_bridge is not None:
+        islands = [island for island in poly.merged().each()
+                   if gates.interacting(db.Region(island)).count() == gates_on_bridge]
+        pads = db.Region(islands) - activ
     area = devices if on_activ else pads
     shapes = top.shapes(ly.layer(6, 0))
     for shape in shapes.each():
@@ -53,6 +57,14 @@ def test_gate_one_short_fails(buffer, tmp_path):
     failures = contacts.check(short, CELL)
     print("\n".join(failures), flush=True)
     assert failures and all("gate" in failure for failure in failures)
+
+
+def test_shared_bridge_one_short_fails(buffer, tmp_path):
+    # A tail bridge of the compact buffer carries four gates, so one missing contact shows on all four
+    short = drop_contact(buffer, tmp_path / "short.gds", on_activ=False, gates_on_bridge=4)
+    failures = contacts.check(short, CELL)
+    print("\n".join(failures), flush=True)
+    assert len(failures) == 4 and all("0.5 contacts on its gate, the rules allow 0.75" in failure for failure in failures)
 
 
 def test_missing_gds_fails(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from plisk import frame, layout
 from plisk.layout import contacts, netlist
-from plisk.layout.draw import kit_frame, nmos_band, pmos_band
+from plisk.layout.draw import Canvas, draw_frame, kit_frame, nmos_band, pmos_band
 from plisk.layout.netlist import Device
 from plisk.layout.rules import diffusion_contacts, fingers, gate_contacts
 
@@ -86,6 +86,67 @@ def test_buffer_pins_on_grid(buffer):
             assert box.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
 
 
+def units_drawn(rows):
+    """Fingers of each schematic device as drawn, a device in two rows counted over both."""
+    drawn = {}
+    for name, placed in rows.items():
+        parts = placed if isinstance(placed, tuple) else (placed,)
+        drawn[name] = sum(len(part.units) * 2 for part in parts)
+    return drawn
+
+
+def test_frames_as_declared():
+    assert layout.GENERATORS["plk_cmlbuf_1"].FRAME == "compact"
+    assert layout.GENERATORS["plk_bias_1"].FRAME == "full"
+
+
+def test_buffer_fingers_equal_the_schematic():
+    drawn = units_drawn(layout.generate("plk_cmlbuf_1", CASES / "plk_cmlbuf_1.spice")[2])
+    print(drawn, flush=True)
+    ports, devices = netlist.read(CASES / "plk_cmlbuf_1.spice", "plk_cmlbuf_1")
+    for name, count in drawn.items():
+        assert count == sum(devices[part].ng for part in name.split("/")), name
+
+
+def test_buffer_tail_rows_share_their_bridges(buffer):
+    # Each mirrored tail unit stands on a lower unit's bridge, so four gates share three contacts
+    rows = layout.generate("plk_cmlbuf_1", CASES / "plk_cmlbuf_1.spice")[2]
+    lower, upper = rows["XM4"]
+    shared = [finger for finger in contacts.fingers(buffer, "plk_cmlbuf_1") if finger.length == lower.length
+              and finger.expected["gate"] == gate_contacts(lower.length) / 4]
+    print(f"{len(shared)} tail gates on shared bridges, {len(upper.units)} mirrored units", flush=True)
+    assert len(shared) == 4 * len(upper.units) > 0
+    assert [upper.inner(index) for index in range(len(upper.units))] == \
+        [lower.inner(index) for index in range(len(upper.units))]
+
+
+def test_loads_too_long_for_the_band_fail(tmp_path):
+    path = edited(tmp_path, "plk_cmlbuf_1", "XR1 VDD X VSS rppd w=0.5e-6 l=3.0e-6", "XR1 VDD X VSS rppd w=0.5e-6 l=6.0e-6")
+    with pytest.raises(layout.LayoutError, match="no place above the pair"):
+        layout.build("plk_cmlbuf_1", path, tmp_path)
+
+
+def test_tail_without_units_beside_the_series_fails(tmp_path):
+    path = edited(tmp_path, "plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=5.4u l=0.3u ng=6")
+    with pytest.raises(layout.LayoutError, match="none beside the series device"):
+        layout.build("plk_cmlbuf_1", path, tmp_path)
+
+
+@pytest.mark.parametrize("wells, holds", [
+    ((620, 10000 - 620, 3390), True),
+    ((615, 10000 - 620, 3390), False),
+    ((620, 10000 - 615, 3390), False),
+    ((620, 10000 - 620, 3395), False),
+])
+def test_compact_frame_bands_at_the_limit(wells, holds):
+    canvas = Canvas("plk_frame_1")
+    if holds:
+        draw_frame(canvas, kit_frame(), 10000, wells=wells)
+        return
+    with pytest.raises(ValueError, match="NW.a or NW.e"):
+        draw_frame(canvas, kit_frame(), 10000, wells=wells)
+
+
 def test_bias_frame(bias):
     print("checking the row frame of plk_bias_1", flush=True)
     assert frame.check(bias, "plk_bias_1", layout.GENERATORS["plk_bias_1"].FRAME) == []
@@ -109,8 +170,7 @@ def test_bias_pins_and_rt_label(bias):
 
 
 def test_bias_fingers_equal_the_schematic(bias):
-    drawn = {name: len(row.units) * 2 for name, row in
-             layout.generate("plk_bias_1", CASES / "plk_bias_1.spice")[2].items()}
+    drawn = units_drawn(layout.generate("plk_bias_1", CASES / "plk_bias_1.spice")[2])
     print(drawn, flush=True)
     ports, devices = netlist.read(CASES / "plk_bias_1.spice", "plk_bias_1")
     for name, count in drawn.items():
