@@ -143,3 +143,66 @@ The light-load bench holds one unit tail on VBN with no wire. After power-up VBN
 | plk_bias_1_light_ring | plk_bias_1_light.ring_pct | 3.4 | 0.0 | at most 5 |
 
 The last seven rows are the library's own. The locked rows for the swing of `plk_cmlbuf_1` and for the chain need `plk_c2d_1` at the head of their chains and stay in `signoff/pending` until it is drawn.
+
+## Kit cells beside plisk
+
+`benches/sg13g2_buf_4.sp` measures the kit's `sg13g2_buf_4` as the delay bench of `plk_cmlbuf_1` measures the CML buffer. Two copies of the cell are placed, one loaded by four `sg13g2_buf_4` inputs and one by two, which is the load of the CML bench. Each copy is driven by its own `sg13g2_buf_4` from an ideal 1010 source at 1 Gb/s, whose edges take 18.6 ps from 20 to 80% (the smallest slew of the kit's Liberty grid). Each copy has a supply source of its own, so its current excludes its driver and its loads.
+
+| Figure | Meaning |
+|---|---|
+| `width_um`, `area_um2` | width in the kit's LEF, and that width times 3.78 um |
+| `fo4_rise_ps`, `fo4_fall_ps` | delay from A to X at 50% of VDD for a rising and a falling edge, four inputs |
+| `fo4_delay_ps`, `fo4_mean_ps` | the larger and the mean of the two |
+| `fo2_rise_ps` to `fo2_mean_ps` | the same with two inputs |
+| `fo4_static_a0_na`, `fo4_static_a1_na` | static supply current with A low and with A high, four inputs |
+| `fo2_static_a0_na`, `fo2_static_a1_na` | the same with two inputs |
+| `fo4_average_ua`, `fo2_average_ua` | average supply current over two periods of the 1010 pattern |
+
+The deck instantiates the kit cell by name and holds no netlist of it. With `--schematic`, `signoff` supplies the cell from the kit's `sg13g2_stdcell.spice`. Otherwise it extracts the cell from the kit's GDS with Magic, and the deck simulates the same netlist that `signoff extract signoff/plisk.toml sg13g2_buf_4` writes to `build/extracted/`. The area is printed by `benches/lef_area.py`, which the bench runs after the deck. A figure that the bench cannot take (a measure that finds no edge, a LEF that is missing or does not parse) is printed with no number, never as zero. `tests/test_comparison.py` runs the deck on stand-in cells from `tests/cases/benches/`.
+
+The `sg13g2_buf_4_*` rows in `signoff/plisk.toml` are stretch rows with no limit. They gate nothing, and they make `signoff run` measure the kit cell after extraction at both corners, with the figures in `build/signoff/plisk/spec/values.csv`.
+
+### Results
+
+Each figure was made with the commands below, from the repository root and with `PDK=ihp-sg13g2`, where CORNER is `typ` or `slow`.
+
+```
+signoff sim signoff/plisk.toml sg13g2_buf_4 --schematic --corner CORNER
+signoff sim signoff/plisk.toml sg13g2_buf_4 --corner CORNER
+```
+
+The extracted columns agree with the `sg13g2_buf_4_*` rows that `signoff run signoff/plisk.toml` wrote to `values.csv` on the same netlists.
+
+| Figure | typ, schematic | typ, extracted | slow, schematic | slow, extracted |
+|---|---|---|---|---|
+| width_um | 3.84 | 3.84 | 3.84 | 3.84 |
+| area_um2 | 14.52 | 14.52 | 14.52 | 14.52 |
+| fo4_rise_ps | 76.0 | 74.4 | 119.9 | 120.1 |
+| fo4_fall_ps | 64.8 | 63.3 | 99.6 | 99.7 |
+| fo4_delay_ps | 76.0 | 74.4 | 119.9 | 120.1 |
+| fo4_mean_ps | 70.4 | 68.9 | 109.8 | 109.9 |
+| fo2_rise_ps | 69.3 | 68.7 | 109.9 | 111.5 |
+| fo2_fall_ps | 59.3 | 58.4 | 91.3 | 92.2 |
+| fo2_delay_ps | 69.3 | 68.7 | 109.9 | 111.5 |
+| fo2_mean_ps | 64.3 | 63.6 | 100.6 | 101.8 |
+| fo4_static_a0_na | 0.31 | 0.30 | 1.89 | 1.88 |
+| fo4_static_a1_na | 0.29 | 0.28 | 1.16 | 1.16 |
+| fo2_static_a0_na | 0.31 | 0.30 | 1.89 | 1.88 |
+| fo2_static_a1_na | 0.25 | 0.24 | 1.16 | 1.15 |
+| fo4_average_ua | 24.1 | 23.5 | 20.7 | 20.7 |
+| fo2_average_ua | 18.4 | 18.3 | 15.9 | 16.1 |
+
+With A high, the static current includes the gate leakage of the loads, which the cell supplies through X. That is why four inputs draw more than two.
+
+At typ the extracted cell is faster than its schematic. The kit's MOS models add an allowance for layout capacitance to every device unless it is given `pre_layout=0`, which every device of the extracted netlist carries. The kit's Liberty, interpolated at 18.6 ps and four inputs, gives 82 ps rise and 72 ps fall at typ and 124.5 ps and 106 ps at slow. These are 5 to 7 ps above the schematic figures of this bench.
+
+### Reading across
+
+| Cell | Area (um2) | Supply current, typ (uA) | Supply current, slow (uA) |
+|---|---|---|---|
+| sg13g2_buf_4, 1 Gb/s into two inputs, extracted | 14.52 | 18.3 | 16.1 |
+| plk_cmlbuf_1, tail current, extracted | 125.19 (33.12 by 3.78) | 222.1 | 173.1 |
+
+The area of `plk_cmlbuf_1` is from `python3 benches/lef_area.py plk_cmlbuf_1 --lef build/lef/plk_cmlbuf_1.lef` and its tail current is the `plk_cmlbuf_1_tail` row of the extracted results above. The CML buffer is 8.6 times the area of the kit buffer, and at 1 Gb/s it draws 12 times its current at typ and 11 times at slow. The tail current does not depend on the data rate, whereas the kit buffer's current grows with the toggle rate. The delay of `plk_cmlbuf_1` comes from its own delay bench, which is not in this file yet.
+
+The comparisons of `sg13g2_mux2_1` and of a divider of two `sg13g2_dlhq_1` are not built yet and stand in `signoff/pending`.
