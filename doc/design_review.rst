@@ -152,3 +152,59 @@ Second review
      - The step times that ``.ci/run`` prints, and the table in the README.
        Open: the budget on two cores with all eleven cells, which are not
        built yet.
+
+Compact frame review
+--------------------
+
+The first ``plk_cmlbuf_1`` took 125.19 um2, with its NMOS devices in the lower
+half and most of the upper half empty NWell. The plan was changed to a compact
+frame for NMOS-only cells and a 60-minute CI limit, and that change was read
+once more against the requirements, which found C1 to C4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - On 4 cores the pooled spec runs of all planned benches do not fit the
+       CI budget, and splitting a corner over more ngspice sessions breaks the
+       one session per corner of characterisation.
+     - major
+     - CI needs 8 cores until a 4-core run is measured to close. A pooled
+       step is budgeted as the larger of its longest run and its CPU time over
+       the cores. A corner that does not fit shrinks its CML tables.
+     - Every step of ``make test`` prints its wall and CPU time, and the README
+       gives a run on 8 cores and one under ``taskset -c 0-3``. Open: the
+       budget with every planned bench, row ``library:review:C1_four_cores``.
+   * - C2
+     - No compact cell could meet the pSD rules, and an ``rppd`` load beside
+       the devices or across an NWell edge shorts the wells in the kit's LVS.
+     - major
+     - The compact frame states its pSD, keeps every ``rppd`` body out of
+       NWell edges, and spaces other pSD from the sides by pSD.b plus the
+       largest kit overhang. ``library.abuts`` names the hardest neighbours.
+     - ``plisk/frame.py`` with ``tests/test_frame.py`` (a load across the
+       NWell edge, pSD over an interior NMOS and an implant too near the side
+       must fail). ``signoff``'s abutment check with the kit cells of
+       ``library.abuts``, whose choice ``tests/test_abuts.py`` holds to the
+       edge table and to the flow's fill cells.
+   * - C3
+     - ``plk_bias_1`` holds PMOS devices but was given the compact frame.
+     - minor
+     - ``plk_bias_1`` keeps the full frame, and the frame check refuses P+
+       Activ in a compact cell.
+     - ``FRAME`` in each layout module, checked by ``plisk build``, and the
+       frame test with a PMOS finger in a compact cell, which must fail.
+   * - C4
+     - The delay bench could not run on the conversion cells.
+     - minor
+     - A CMOS input is driven by a kit cell at a slew of the kit's Liberty
+       grid, and a CMOS output is loaded by two kit flop clock pins.
+     - Open: the benches of ``plk_c2d_1`` and ``plk_d2c_1`` come with those
+       cells. The kit's ``sg13g2_buf_4`` is already driven that way in
+       ``benches/sg13g2_buf_4.sp``.

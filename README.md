@@ -6,10 +6,10 @@ The xschem schematic of each cell is its source. The netlist, layout and LEF are
 
 ## Cells
 
-| Cell | Function | Ports | Size (um) | Sites |
-|---|---|---|---|---|
-| plk_bias_1 | Replica bias for every tail | VBN, VDD, VSS | 77.76 by 3.78 | 162 |
-| plk_cmlbuf_1 | CML buffer | A, A_N, X, X_N, VBN, VDD, VSS | 33.12 by 3.78 | 69 |
+| Cell | Function | Ports | Size (um) | Sites | Frame |
+|---|---|---|---|---|---|
+| plk_bias_1 | Replica bias for every tail | VBN, VDD, VSS | 77.76 by 3.78 | 162 | full |
+| plk_cmlbuf_1 | CML buffer | A, A_N, X, X_N, VBN, VDD, VSS | 22.08 by 3.78 | 46 | compact |
 
 The other cells of the first and second groups are listed in `signoff/pending` until they are drawn. Sizes, device tables and bench results are in `cells/README.md`, and the user guide is `doc/user_guide.md`.
 

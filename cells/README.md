@@ -22,7 +22,34 @@ The buffer is a resistively loaded pair (XM1, XM2) on a tail (XM4) biased from V
 | XM3 | sg13_lv_nmos | src, VDD, tail | 2.4 | 0.13 | 4 | 0.6 |
 | XM4 | sg13_lv_nmos | tail, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
 
-Every device has m = 1. XM1 and XM2 are drawn as one merged device with twenty fingers of 0.88 um, interleaved in pairs of fingers on a shared source. The lower band therefore holds 24 gates at L = 0.13 um and 22 at L = 0.3 um. XM3 and XM4 can share their `tail` diffusion, because that node needs no contact.
+Every device has m = 1.
+
+### Layout
+
+The buffer holds NMOS devices alone, so it is drawn on the compact frame of the architecture ("Row frame"), 22.08 by 3.78 um (46 sites, 83.46 um2). On the full frame it was 33.12 um wide (69 sites, 125.19 um2). NWell is one piece: the kit's band over the left 11.425 um, the kit's band 0.62 um wide at the right edge, and a strip from y = 3.39 um to the top that holds the NWell tie under VDD and joins the two.
+
+| Region | x (um) | What it holds |
+|---|---|---|
+| Left NWell band, lower half | 0.48 to 11.52 | X_N pin, XM1 and XM2 as one merged device of twenty 0.88 um fingers on one source, X pin |
+| Left NWell band, upper half | 0.96 to 11.425 | XR2 (X_N) and XR1 (X), VDD heads inwards, and the A and A_N pins between them |
+| Interior, lower row | 11.74 to 21.56 | seven units (fourteen fingers) of XM4 |
+| Interior, upper row | 11.74 to 17.48 | four units of XM4, mirrored, standing on the bridges of the first four lower units |
+| Interior, upper row | 17.69 to 20.03 | XM3, gates tied up into the VDD rail |
+| Right edge band | 21.46 to 22.08 | NWell only, with the VBN pin just left of it |
+
+The pair units alternate between A and A_N, so that each half sees the same surroundings (architecture, "Devices"). XM1 drains join X_N and XM2 drains join X on two Metal2 tracks over the diffusion. A is joined on the bridge level, and the shared source and A_N on two tracks above it. The output heads of the loads sit over the X_N and X pins, so the outputs run no further than the pair.
+
+Each mirrored tail unit shares one poly bridge with the lower unit under it, so four gates share three contacts. The sources between them run as one Metal1 column through the bridge level down to VSS. VBN joins the shared bridges on a Metal2 track. The lower and upper tail drains and the XM3 sources (`tail`) are joined on two Metal2 tracks and one vertical at the right end, beside which the VBN pin stands on its 0.48 um column.
+
+| Pin | Layer | x (um) | y (um) |
+|---|---|---|---|
+| X_N | Metal1 | 0.48 | 0.50 to 3.21 |
+| A | Metal1 | 5.28 | 2.60 to 3.35 |
+| A_N | Metal1 | 6.24 | 2.60 to 3.35 |
+| X | Metal1 | 11.52 | 0.91 to 3.21 |
+| VBN | Metal2 | 20.64 | 1.365 to 2.33 |
+
+These figures come from `plisk build plk_cmlbuf_1` and the LEF that it writes.
 
 ## plk_bias_1
 
