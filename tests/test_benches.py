@@ -1,6 +1,7 @@
-"""Bench measurements on stand-in cells."""
+"""Bench measurements on stand-in cells and on the committed netlists."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -9,9 +10,12 @@ from pathlib import Path
 
 import pytest
 
+from plisk import kit, sweep
+
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "benches"
+LAYOUT = Path(__file__).parent / "cases" / "layout"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -34,28 +38,53 @@ def figures(text):
     return found
 
 
-def run(bench, tmp_path, standins, **parameters):
-    """Run a bench deck with stand-in cells put in front of it and return its figures and output."""
+def simulate(bench, folder, header, environment=None):
+    """Run a bench deck with header lines put after its title, as signoff does, and return its figures and output."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     title, *body = (BENCHES / f"{bench}.sp").read_text().splitlines()
-
-    # Put the supply, the case and the stand-ins after the title line, as signoff does
-    parameters.setdefault("vdd", 1.2)
-    header = [f".param {name}={value}" for name, value in parameters.items()]
-    header += [f".include {CASES / name}" for name in ("nmos.sp", *standins)]
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    deck = tmp_path / "deck.sp"
+    deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, *header, *body, ""]))
 
-    print(f"{bench}: ngspice with {', '.join(standins)} and {parameters}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     output = result.stdout + result.stderr
     if result.returncode:
         pytest.fail(f"ngspice exited {result.returncode} on {bench}:\n{output[-2000:]}")
     found = figures(output)
     print(f"{bench}: {found}", flush=True)
     return found, output
+
+
+def run(bench, tmp_path, standins, **parameters):
+    """Run a bench deck on stand-in cells."""
+    parameters.setdefault("vdd", 1.2)
+    header = [f".param {name}={value}" for name, value in parameters.items()]
+    header += [f".include {CASES / name}" for name in ("nmos.sp", *standins)]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"{bench}: ngspice with {', '.join(standins)} and {parameters}", flush=True)
+    return simulate(bench, tmp_path, header)
+
+
+def run_on_kit(bench, tmp_path, corner):
+    """Run a bench deck on the committed netlists with the kit's models."""
+    try:
+        models = kit.ngspice_models()
+        sweep.write_spiceinit(tmp_path)
+    except (kit.KitError, sweep.SweepError) as error:
+        pytest.fail(str(error))
+    settings = kit.CORNERS[corner]
+    header = [
+        f".lib {models / 'cornerMOSlv.lib'} {settings['mos']}",
+        f".lib {models / 'cornerRES.lib'} {settings['res']}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+    ]
+    header += [f".include {LAYOUT / f'{cell}.spice'}" for cell in ("plk_bias_1", "plk_cmlbuf_1")]
+
+    # The kit's .spiceinit names $PDK, which may point at another kit here
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
+    print(f"{bench}: ngspice at {corner} on the committed netlists", flush=True)
+    return simulate(bench, tmp_path, header, environment)
 
 
 # Figure reader
@@ -149,8 +178,9 @@ def test_step_without_kick_reports_no_ring(tmp_path):
 # Buffer tail
 
 def test_buffer_tail_current(tmp_path):
-    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_switched.sp"],
-                   replica_ua=200, tail_ua=230, load=1500)
+    # Give the outputs a cap, since the delay transient stalls on edges without one
+    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
+                   replica_ua=200, tail_ua=230, load=1500, cap="20f")
     assert found["tail_ua"] == pytest.approx(230, rel=1e-4)
 
 
@@ -172,3 +202,110 @@ def test_gain_limit(tmp_path, load, holds):
     found, _ = run("plk_cmlbuf_1_gain", tmp_path, ["bias_fixed.sp", "cmlbuf_linear.sp"],
                    replica_ua=200, tail_ua=200, gm_pair=1e-3, load=load)
     assert (found["gm_rl"] >= 1.4) == holds
+
+
+# Buffer delay
+
+@pytest.mark.parametrize("t_rise, t_fall", [(60, 30), (30, 60)])
+def test_delay_takes_the_slower_edge(tmp_path, t_rise, t_fall):
+    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_skewed.sp"],
+                   replica_ua=200, tail_ua=200, swing=0.4, t_rise=f"{t_rise}p", t_fall=f"{t_fall}p")
+    assert found["delay_rise_ps"] == pytest.approx(t_rise, abs=1)
+    assert found["delay_fall_ps"] == pytest.approx(t_fall, abs=1)
+    assert found["delay_ps"] == found[f"delay_{'rise' if t_rise > t_fall else 'fall'}_ps"]
+
+
+def test_buffer_that_never_toggles_reports_no_delay(tmp_path):
+    found, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_stuck.sp"],
+                        replica_ua=200, tail_ua=200, load=2000)
+    for name in ("delay_rise_ps", "delay_fall_ps", "delay_ps"):
+        assert name not in found
+        assert f"{name} = " in output
+    assert found["tail_ua"] == pytest.approx(200, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["plk_cmlbuf_1", "plk_cmlbuf_1_rate", "plk_cmlbuf_1_load"])
+def test_garbled_buffer_fails(tmp_path, bench):
+    with pytest.raises(pytest.fail.Exception, match=f"ngspice exited 1 on {bench}"):
+        run(bench, tmp_path, ["bias_fixed.sp", "cmlbuf_garbled.sp"], replica_ua=200, tail_ua=200)
+
+
+# Highest rate through the chain
+
+def swings(output):
+    """Swing at the tenth buffer for each rate that the bench ran, in Gb/s and mV."""
+    found = re.findall(r"^at (\S+) Gb/s the tenth buffer swings (\S+) mV$", output, re.MULTILINE)
+    return {float(rate): float(swing) for rate, swing in found}
+
+
+@pytest.mark.parametrize("cap, rate, above", [("7.7f", 6, True), ("7.9f", 5, False)])
+def test_rate_stops_below_the_first_failing_rate(tmp_path, cap, rate, above):
+    # A chain of unity-gain stages with these caps puts the swing at 6 Gb/s just either side of
+    # 250 mV, and 8 Gb/s well below it
+    found, output = run("plk_cmlbuf_1_rate", tmp_path, ["bias_fixed.sp", "cmlbuf_lowpass.sp"],
+                        replica_ua=200, tail_ua=200, load=2000, cap=cap)
+    at_six = swings(output)[6]
+    minimum = limit("chain_swing", "min")
+    assert at_six == pytest.approx(minimum, rel=0.015)
+    assert (at_six >= minimum) == above
+    assert found["rate_gbps"] == rate
+
+
+def test_rate_is_never_past_a_failing_rate(tmp_path):
+    # Only 8 Gb/s fails, so the unbroken run from the bottom ends at 6
+    found, output = run("plk_cmlbuf_1_rate", tmp_path, ["bias_fixed.sp", "cmlbuf_lowpass.sp"],
+                        replica_ua=200, tail_ua=200, load=2000, cap="{rate == 8 ? 50f : 2f}")
+    assert swings(output)[8] < limit("chain_swing", "min")
+    assert found["rate_gbps"] == 6
+
+
+@pytest.mark.parametrize("standin, parameters, last", [
+    ("cmlbuf_lowpass.sp", {"load": 2000, "cap": "2f"}, 16),
+    ("cmlbuf_rc.sp", {"load": 1000, "cap": "50f"}, 1),
+    ("cmlbuf_stuck.sp", {"load": 2000}, 1),
+])
+def test_rate_without_a_limit_in_the_list_reports_no_rate(tmp_path, standin, parameters, last):
+    # Every rate passes, the first rate swings 200 mV, or the chain never toggles
+    found, output = run("plk_cmlbuf_1_rate", tmp_path, ["bias_fixed.sp", standin],
+                        replica_ua=200, tail_ua=200, **parameters)
+    assert max(swings(output)) == last
+    assert "rate_gbps" not in found
+    assert "rate_gbps = " in output
+
+
+# Delay against 0.69 R C
+
+def measured(output, name):
+    """Value of a meas line, which ngspice prints with its own spacing."""
+    match = re.search(rf"^{name}\s+=\s+(\S+)", output, re.MULTILINE)
+    assert match, f"no meas line for {name}"
+    return float(match.group(1))
+
+
+def hand_delay(found):
+    return 0.69 * found["load_ohm"] * found["load_ff"] * 1e-3
+
+
+def test_delay_matches_rc_on_a_switched_standin(tmp_path):
+    load, cap = 2000, 50e-15
+    delay, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
+                        replica_ua=200, tail_ua=200, load=load, cap=cap)
+    found, _ = run("plk_cmlbuf_1_load", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
+                   replica_ua=200, tail_ua=200, load=load, cap=cap)
+    # The stand-in swings 0.4 V, not the 0.3 V of the source, so a fixed middle level would
+    # split the two edges apart
+    assert measured(output, "x_high") - measured(output, "x_low") == pytest.approx(0.4, abs=1e-3)
+    assert found["load_ohm"] == pytest.approx(load, rel=1e-3)
+    assert found["load_ff"] == pytest.approx(cap * 1e15, rel=1e-3)
+    print(f"stand-in: delay {delay['delay_ps']:.2f} ps, 0.69 R C {hand_delay(found):.2f} ps")
+    assert delay["delay_rise_ps"] == pytest.approx(delay["delay_fall_ps"], abs=0.5)
+    assert delay["delay_ps"] == pytest.approx(hand_delay(found), rel=0.01)
+
+
+def test_delay_matches_rc_on_the_kit(tmp_path):
+    delay, _ = run_on_kit("plk_cmlbuf_1", tmp_path, "typ")
+    found, _ = run_on_kit("plk_cmlbuf_1_load", tmp_path, "typ")
+    hand = hand_delay(found)
+    print(f"plk_cmlbuf_1 at typ: delay {delay['delay_ps']:.2f} ps, load {found['load_ohm']:.0f} ohm, "
+          f"{found['load_ff']:.2f} fF, 0.69 R C {hand:.2f} ps")
+    assert delay["delay_ps"] == pytest.approx(hand, rel=0.2)

@@ -95,6 +95,16 @@ The benches place unit tails of the same size as XM3 of plk_bias_1 (19.8 um, L =
 
 The ring figure of `plk_bias_1_light` is taken from the end of the 100 ps supply edge. A window that opens at the step would take the level before the step for the first excursion whenever VBN moves further than it kicks.
 
+### Delay, rate and load
+
+The delay transient of `benches/plk_cmlbuf_1.sp` drives the buffer under test from another `plk_cmlbuf_1`, which takes a 1010 pattern at 1 Gb/s from an ideal CML source (VDD and VDD - 0.3 V). X and X_N of the buffer under test carry two buffer inputs. X follows A, because A drives XM1, whose drain is X_N. Each edge is timed from A crossing the middle of its own swing to X crossing the middle of its own swing, and each middle lies halfway between the high and low that the node has settled to at the end of a bit. `delay_ps` is the larger of `delay_rise_ps` and `delay_fall_ps`, and the locked stretch row `plk_cmlbuf_1_delay_stretch` reads it.
+
+`benches/plk_cmlbuf_1_rate.sp` holds the chain of `chain10` and runs a 1010 pattern through it at 1, 2, 3, 4, 5, 6, 8, 10, 12 and 16 Gb/s in one ngspice session (`alterparam` and `reset`). Each rate simulates 32 bits with a time step of 1/25 bit and reads the single-ended swing at the tenth output over the last 8 bits. The search stops at the first rate below 250 mV, and `rate_gbps` is the rate before it, never a value between two rates. When 1 Gb/s already fails, or 16 Gb/s still passes, the bench prints `rate_gbps` without a number, because the list does not bracket the limit. No measurement in the search can fail, so the bench needs no `may_fail`.
+
+The rate has no bound. `signoff run` simulates only the benches that a row names, and a `[[goal]]` can only read figures of the run, which hold one worst value per row. A goal on `plk_cmlbuf_1_rate.rate_gbps` therefore finds no figure. The rate stands in `signoff/plisk.toml` as the stretch row `plk_cmlbuf_1_rate` without a limit, which `signoff run` simulates at both corners and lists in `values.csv`.
+
+`benches/plk_cmlbuf_1_load.sp` gives the parts of the estimate 0.69 R_L C. R_L (`load_ohm`) is the drop across the load of a buffer held with X low, divided by its tail current. C (`load_ff`) is read at 1 GHz from the imaginary part of the admittance at X of a buffer held at balance, with two buffer inputs on its outputs and a unit current into X and out of X_N. The outputs are driven apart because they move apart in an edge, and the load pairs couple them. A probe of X alone on a buffer held with X low (`load_held_ff`) reads about 60% of it at typ on the schematic, because the load devices with their gates on X are then off, and X_N stands still. `tests/test_benches.py` compares `delay_ps` with 0.69 R_L C on the committed netlists at typ, within 20%, and on a stand-in with an ideal switched tail into R and C, within 1%.
+
 ## Results
 
 The figures below are from the schematic netlists, with the sizes above. Each was made with the command below, from the repository root and with `PDK=ihp-sg13g2`, where BENCH and CORNER are the first column and the corner of the figure.
@@ -143,3 +153,54 @@ The light-load bench holds one unit tail on VBN with no wire. After power-up VBN
 | plk_bias_1_light_ring | plk_bias_1_light.ring_pct | 3.4 | 0.0 | at most 5 |
 
 The last seven rows are the library's own. The locked rows for the swing of `plk_cmlbuf_1` and for the chain need `plk_c2d_1` at the head of their chains and stay in `signoff/pending` until it is drawn.
+
+### Delay and rate, layout as landed (69 sites, 33.12 um)
+
+These figures are for the layout of `plk_cmlbuf_1` as it first landed, 69 sites (33.12 um) wide, with its devices in the lower half of the row. The schematic figures were made with the first set of commands below, and the extracted ones with the second, from the repository root after `make` and with `PDK=ihp-sg13g2`.
+
+```
+signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
+```
+
+```
+signoff run signoff/plisk.toml
+signoff sim signoff/plisk.toml plk_cmlbuf_1_load --corner CORNER
+```
+
+The extracted delay, rate and chain swing are from `signoff run`, with `delay_ps` and `rate_gbps` in `build/signoff/plisk/spec/values.csv` and the two edges in `build/signoff/plisk/spec/plk_cmlbuf_1/CORNER/run.log`. No row names the load bench, so `signoff run` does not simulate it, and its extracted figures are from `signoff sim` without `--schematic`, which simulates the extracted netlists.
+
+| Bench | Figure | typ, schematic | typ, extracted | slow, schematic | slow, extracted |
+|---|---|---|---|---|---|
+| plk_cmlbuf_1 | delay_rise_ps | 46.2 | 73.2 | 49.2 | 81.5 |
+| plk_cmlbuf_1 | delay_fall_ps | 42.3 | 65.7 | 48.0 | 76.8 |
+| plk_cmlbuf_1 | delay_ps | 46.2 | 73.2 | 49.2 | 81.5 |
+| plk_cmlbuf_1_rate | rate_gbps | 6 | 4 | 5 | 3 |
+| chain10 | swing_mv | 381.6 | 376.6 | 317.8 | 315.3 |
+| plk_cmlbuf_1_load | load_ohm | 1645 | 1659 | 1810 | 1826 |
+| plk_cmlbuf_1_load | load_ff | 40.8 | 63.3 | 36.2 | 59.6 |
+| plk_cmlbuf_1_load | load_held_ff | 23.6 | 42.6 | 23.2 | 42.7 |
+| plk_cmlbuf_1_load | hand_delay_ps | 46.3 | 72.5 | 45.2 | 75.1 |
+
+The rising edge is the slower one at both corners, so `delay_ps` is `delay_rise_ps` throughout. The layout adds 27 ps at typ and 32 ps at slow, and the hand estimate 0.69 R_L C follows it, because the extracted wiring and diffusion add about 23 fF to X. The estimate is within 1% of the bench at typ and 8% below it at slow.
+
+The swing at the tenth buffer falls below 250 mV between the listed rates as follows.
+
+| Netlist | Corner | Last rate that holds | Its swing (mV) | First rate that fails | Its swing (mV) |
+|---|---|---|---|---|---|
+| schematic | typ | 6 | 316.3 | 8 | 248.7 |
+| schematic | slow | 5 | 264.5 | 6 | 230.0 |
+| extracted | typ | 4 | 282.2 | 5 | 228.2 |
+| extracted | slow | 3 | 251.7 | 4 | 191.7 |
+
+Note that the extracted figure at slow holds by only 1.7 mV, so a small change to the layout can move it by a whole step of the list.
+
+The wall times of each run are given below, because the rate bench is the longest run of `signoff run` and sets its length. They were taken on 8 cores shared with other jobs. The schematic and extracted load times are the wall times of `signoff sim`. The other extracted times run from the start of each run's deck to the end of its log in `build/signoff/plisk/spec/BENCH/CORNER/`.
+
+| Bench | typ, schematic (s) | typ, extracted (s) | slow, schematic (s) | slow, extracted (s) |
+|---|---|---|---|---|
+| plk_cmlbuf_1 | 6.5 | 85 | 6.0 | 92 |
+| plk_cmlbuf_1_rate | 32 | 605 | 25 | 347 |
+| chain10 | 14 | 374 | 13 | 294 |
+| plk_cmlbuf_1_load | 2.9 | 12.6 | 3.2 | 12.6 |
+
+The whole `signoff run` took 636 s, of which the spec check took 631 s. The rate bench simulates one rate more than the limit that it finds, so its time grows with that limit. At about 120 s a rate at typ after extraction, a layout that holds every rate up to 16 Gb/s would take about 20 minutes at typ.
