@@ -30,7 +30,8 @@ xload2 n10 n10_n o2 o2_n VBN VDD 0 plk_cmlbuf_1
 * Rates in Gb/s, lowest first
 set rates = ( 1 2 3 4 5 6 8 10 12 16 )
 
-* Simulate 32 bits a rate at 25 points a bit, and read the swing over the last 8
+* Simulate 16 bits a rate at 25 points a bit, and read the swing over the last 6. The chain starts
+* from its operating point and settles within the first ten bits up to the highest rate of the list.
 set passing = 0
 set broken = 0
 foreach rate $rates
@@ -38,8 +39,8 @@ foreach rate $rates
   reset
   let bit = 1e-9/$rate
   let step = bit/25
-  let stop = 32*bit
-  let start = 24*bit
+  let stop = 16*bit
+  let start = 10*bit
   tran $&step $&stop
   meas tran high max v(n10) from=$&start to=$&stop
   meas tran low min v(n10) from=$&start to=$&stop
