@@ -1,5 +1,6 @@
 """Shared test fixtures."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -15,3 +16,20 @@ def built_buffer(tmp_path_factory):
     out = tmp_path_factory.mktemp("buffer")
     print(f"building plk_cmlbuf_1 into {out}", flush=True)
     return layout.build("plk_cmlbuf_1", LAYOUT_CASES / "plk_cmlbuf_1.spice", out)
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def figures(text):
+    """Every 'name = number' line of a bench's output; a name printed without a number is left out."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return found

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import figures
 
 from plisk import kit, sweep
 
@@ -16,26 +17,11 @@ ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "benches"
 LAYOUT = Path(__file__).parent / "cases" / "layout"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def limit(row, bound):
     limits = tomllib.loads((ROOT / "signoff" / "plisk.limits.toml").read_text())
     return next(spec[bound] for spec in limits["spec"] if spec["name"] == row)
-
-
-def figures(text):
-    """Return every 'name = number' line; a name printed without a number is left out."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return found
 
 
 def simulate(bench, folder, header, environment=None):

@@ -9,31 +9,17 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import figures
 
 ROOT = Path(__file__).parent.parent
 DECK = ROOT / "benches" / "sg13g2_buf_4.sp"
 AREA = ROOT / "benches" / "lef_area.py"
 CASES = Path(__file__).parent / "cases" / "benches"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 LOADS = {"fo4": 4, "fo2": 2}
 SWITCHED = {"c_in": 5e-15, "c_out": 10e-15, "i_low": 100e-12, "i_high": 300e-12}
 PATTERN_HZ = 0.5e9
 DELAYS = [f"{load}_{name}_ps" for load in LOADS for name in ("rise", "fall", "delay", "mean")]
-
-
-def figures(text):
-    """Every 'name = number' line; a name printed without a number is left out."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return found
 
 
 def simulate(tmp_path, standin, **parameters):

@@ -120,18 +120,6 @@ def test_buffer_tail_rows_share_their_bridges(buffer):
         [lower.inner(index) for index in range(len(upper.units))]
 
 
-def test_loads_too_long_for_the_band_fail(tmp_path):
-    path = edited(tmp_path, "plk_cmlbuf_1", "XR1 VDD X VSS rppd w=0.5e-6 l=3.0e-6", "XR1 VDD X VSS rppd w=0.5e-6 l=6.0e-6")
-    with pytest.raises(layout.LayoutError, match="no place above the pair"):
-        layout.build("plk_cmlbuf_1", path, tmp_path)
-
-
-def test_tail_without_units_beside_the_series_fails(tmp_path):
-    path = edited(tmp_path, "plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=5.4u l=0.3u ng=6")
-    with pytest.raises(layout.LayoutError, match="none beside the series device"):
-        layout.build("plk_cmlbuf_1", path, tmp_path)
-
-
 @pytest.mark.parametrize("wells, holds", [
     ((620, 10000 - 620, 3390), True),
     ((615, 10000 - 620, 3390), False),
@@ -191,10 +179,17 @@ def test_finger_too_wide_fails(tmp_path, old, new, words):
     assert all(word in str(error.value) for word in words)
 
 
-def test_unequal_mirror_fails(tmp_path):
-    path = edited(tmp_path, "plk_bias_1", "XM7 VBN amp VDD VDD sg13_lv_pmos w=8.0u", "XM7 VBN amp VDD VDD sg13_lv_pmos w=7.0u")
-    with pytest.raises(layout.LayoutError, match="XM6 and XM7 must be equal"):
-        layout.build("plk_bias_1", path, tmp_path)
+@pytest.mark.parametrize("cell, old, new, words", [
+    ("plk_bias_1", "XM7 VBN amp VDD VDD sg13_lv_pmos w=8.0u", "XM7 VBN amp VDD VDD sg13_lv_pmos w=7.0u",
+     "XM6 and XM7 must be equal"),
+    ("plk_cmlbuf_1", "XR1 VDD X VSS rppd w=0.5e-6 l=3.0e-6", "XR1 VDD X VSS rppd w=0.5e-6 l=6.0e-6",
+     "no place above the pair"),
+    ("plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=5.4u l=0.3u ng=6", "none beside the series device"),
+])
+def test_device_that_the_layout_cannot_hold_fails(tmp_path, cell, old, new, words):
+    path = edited(tmp_path, cell, old, new)
+    with pytest.raises(layout.LayoutError, match=words):
+        layout.build(cell, path, tmp_path)
 
 
 def test_buffer_finger_too_wide_fails(tmp_path):
