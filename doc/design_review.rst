@@ -150,8 +150,8 @@ Second review
        cells of the first issue, CI took 384 s on 8 cores and 518 s on 2
        cores, so 2 cores is the least that CI needs now.
      - The step times that ``.ci/run`` prints, and the table in the README.
-       Open: the budget on two cores with all eleven cells, which are not
-       built yet.
+       The two-core budget was dropped by C1 below: CI now needs 8 cores
+       until a 4-core run with every planned bench closes.
 
 Compact frame review
 --------------------
