@@ -37,7 +37,7 @@ The buffer holds NMOS devices alone, so it is drawn on the compact frame of the 
 | Interior, upper row | 17.69 to 20.03 | XM3, gates tied up into the VDD rail |
 | Right edge band | 21.46 to 22.08 | NWell only, with the VBN pin just left of it |
 
-The pair units alternate between A and A_N, so that each half sees the same surroundings (architecture, "Devices"). XM1 drains join X_N and XM2 drains join X on two Metal2 tracks over the diffusion. A is joined on the bridge level, and the shared source and A_N on two tracks above it. The output heads of the loads sit over the X_N and X pins, so the outputs run no further than the pair.
+The pair units alternate between A and A_N, so that each half sees the same surroundings (architecture, "Devices"). XM1 drains join X_N and XM2 drains join X on two Metal2 tracks over the diffusion. A is joined on the bridge level, and the shared source and A_N on two tracks above it. The output head of each load sits at the outer end of the load, 0.81 um (X_N) and 0.43 um (X) from its pin, and joins it in the load row, so the outputs run no further than the pair.
 
 Each mirrored tail unit shares one poly bridge with the lower unit under it, so four gates share three contacts. The sources between them run as one Metal1 column through the bridge level down to VSS. VBN joins the shared bridges on a Metal2 track. The lower and upper tail drains and the XM3 sources (`tail`) are joined on two Metal2 tracks and one vertical at the right end, beside which the VBN pin stands on its 0.48 um column.
 
@@ -126,7 +126,7 @@ The ring figure of `plk_bias_1_light` is taken from the end of the 100 ps supply
 
 The delay transient of `benches/plk_cmlbuf_1.sp` drives the buffer under test from another `plk_cmlbuf_1`, which takes a 1010 pattern at 1 Gb/s from an ideal CML source (VDD and VDD - 0.3 V). X and X_N of the buffer under test carry two buffer inputs. X follows A, because A drives XM1, whose drain is X_N. Each edge is timed from A crossing the middle of its own swing to X crossing the middle of its own swing, and each middle lies halfway between the high and low that the node has settled to at the end of a bit. `delay_ps` is the larger of `delay_rise_ps` and `delay_fall_ps`, and the locked stretch row `plk_cmlbuf_1_delay_stretch` reads it.
 
-`benches/plk_cmlbuf_1_rate.sp` holds the chain of `chain10` and runs a 1010 pattern through it at 1, 2, 3, 4, 5, 6, 8, 10, 12 and 16 Gb/s in one ngspice session (`alterparam` and `reset`). Each rate simulates 32 bits with a time step of 1/25 bit and reads the single-ended swing at the tenth output over the last 8 bits. The search stops at the first rate below 250 mV, and `rate_gbps` is the rate before it, never a value between two rates. When 1 Gb/s already fails, or 16 Gb/s still passes, the bench prints `rate_gbps` without a number, because the list does not bracket the limit. No measurement in the search can fail, so the bench needs no `may_fail`.
+`benches/plk_cmlbuf_1_rate.sp` holds the chain of `chain10` and runs a 1010 pattern through it at 1, 2, 3, 4, 5, 6, 8, 10, 12 and 16 Gb/s in one ngspice session (`alterparam` and `reset`). Each rate simulates 16 bits with a time step of 1/25 bit from the chain's operating point and reads the single-ended swing at the tenth output over the last 6 bits. On the schematic the 16-bit reading lies within 2.4 mV of a 32-bit reading at every rate from 2 to 8 Gb/s and gives the same `rate_gbps` at both corners, and the coarse step reads low by about 6 mV at 1 Gb/s, so it can only lower the rate. The search stops at the first rate below 250 mV, and `rate_gbps` is the rate before it, never a value between two rates. When 1 Gb/s already fails, or 16 Gb/s still passes, the bench prints `rate_gbps` without a number, because the list does not bracket the limit. No measurement in the search can fail, so the bench needs no `may_fail`.
 
 The rate has no bound. `signoff run` simulates only the benches that a row names, and a `[[goal]]` can only read figures of the run, which hold one worst value per row. A goal on `plk_cmlbuf_1_rate.rate_gbps` therefore finds no figure. The rate stands in `signoff/plisk.toml` as the stretch row `plk_cmlbuf_1_rate` without a limit, which `signoff run` simulates at both corners and lists in `values.csv`.
 
@@ -157,6 +157,13 @@ signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
 | plk_cmlbuf_1_gain | gm_rl | 1.83 | 1.52 | at least 1.4 at slow |
 | plk_cmlbuf_1_gain | steering_pct | 99.8 | 99.1 | |
 | plk_cmlbuf_1_gain | steering_250mv_pct | 96.4 | 95.9 | at least 95 at slow |
+| plk_cmlbuf_1 | delay_rise_ps | 46.2 | 49.2 | |
+| plk_cmlbuf_1 | delay_fall_ps | 42.3 | 48.0 | |
+| plk_cmlbuf_1 | delay_ps | 46.2 | 49.2 | stretch row, at most 20 |
+| plk_cmlbuf_1_rate | rate_gbps | 6 | 5 | |
+| plk_cmlbuf_1_load | load_ohm | 1645 | 1810 | |
+| plk_cmlbuf_1_load | load_ff | 40.8 | 36.2 | |
+| plk_cmlbuf_1_load | hand_delay_ps | 46.3 | 45.2 | |
 
 The pair's gain `gm_rl` is read as the differential voltage gain of the balanced pair with its inputs 2 mV apart, because a device's own gm cannot be probed in an extracted netlist. It includes the devices' output conductance, so it reads lower than gm times the load.
 
@@ -164,22 +171,55 @@ The light-load bench holds one unit tail on VBN with no wire. After power-up VBN
 
 ### After extraction
 
-`signoff run signoff/plisk.toml` simulates every row of the specification and of the library's own rows in `signoff/plisk.toml` on the netlists that Magic extracts from the layouts, with wire resistance and capacitance. The figures below are from that run on this commit's layouts (in `build/signoff/plisk/spec/values.csv`).
+`signoff run signoff/plisk.toml` simulates every row of the specification and of the library's own rows in `signoff/plisk.toml` on the netlists that Magic extracts from the layouts, with wire resistance and capacitance. The figures below are from that run on the compact `plk_cmlbuf_1` of this commit (in `build/signoff/plisk/spec/values.csv`, the two delay edges in `build/signoff/plisk/spec/plk_cmlbuf_1/CORNER/run.log`). The load figures are from `signoff sim signoff/plisk.toml plk_cmlbuf_1_load --corner CORNER`, which simulates the extracted netlists, because no row names that bench.
 
 | Row | Figure | typ | slow | Limit |
 |---|---|---|---|---|
 | plk_bias_1_tail | plk_bias_1.tail_ua | 221.7 | 175.3 | 150 to 280 |
 | plk_bias_1_settle | plk_bias_1.settle_ns | 16.2 | 27.9 | at most 200 |
-| plk_cmlbuf_1_tail | plk_cmlbuf_1.tail_ua | 222.1 | 173.1 | 150 to 280 |
-| chain10_swing | chain10.swing_mv | 376.6 | 315.3 | at least 250 |
-| chain10_tail_match | chain10.tail_match_pct | 0.18 | 1.90 | at most 5 |
-| plk_cmlbuf_1_gain | plk_cmlbuf_1_gain.gm_rl | 1.83 | 1.53 | at least 1.4 |
+| plk_cmlbuf_1_tail | plk_cmlbuf_1.tail_ua | 222.1 | 173.2 | 150 to 280 |
+| plk_cmlbuf_1_delay_stretch | plk_cmlbuf_1.delay_ps | 66.6 | 74.2 | stretch, at most 20 |
+| | plk_cmlbuf_1.delay_fall_ps | 63.5 | 73.5 | |
+| plk_cmlbuf_1_rate | plk_cmlbuf_1_rate.rate_gbps | 5 | 3 | stretch, no limit |
+| chain10_swing | chain10.swing_mv | 379.2 | 316.2 | at least 250 |
+| chain10_tail_match | chain10.tail_match_pct | 0.20 | 1.82 | at most 5 |
+| plk_cmlbuf_1_gain | plk_cmlbuf_1_gain.gm_rl | 1.80 | 1.51 | at least 1.4 |
 | plk_cmlbuf_1_steering | plk_cmlbuf_1_gain.steering_250mv_pct | 96.4 | 95.9 | at least 95 |
 | plk_bias_1_light_settle | plk_bias_1_light.settle_ns | 10.3 | 13.9 | at most 200 |
 | plk_bias_1_light_overshoot | plk_bias_1_light.overshoot_pct | 0.34 | 0.00 | at most 5 |
 | plk_bias_1_light_ring | plk_bias_1_light.ring_pct | 3.4 | 0.0 | at most 5 |
+| | plk_cmlbuf_1_load.load_ohm | 1659 | 1825 | |
+| | plk_cmlbuf_1_load.load_ff | 57.5 | 53.7 | |
+| | plk_cmlbuf_1_load.hand_delay_ps | 65.8 | 67.7 | |
 
-The last seven rows are the library's own. The locked rows for the swing of `plk_cmlbuf_1` and for the chain need `plk_c2d_1` at the head of their chains and stay in `signoff/pending` until it is drawn.
+The rising edge is the slower one, so `delay_ps` is the rise delay at both corners. The hand estimate 0.69 R_L C lies 1% below the bench at typ and 9% below it at slow. The library's own rows are the chain, tail match, gain, steering and light-load rows, and the rate row. The locked rows for the swing of `plk_cmlbuf_1` and for the chain need `plk_c2d_1` at the head of their chains and stay in `signoff/pending` until it is drawn.
+
+At the tenth buffer of the rate bench the swing falls below 250 mV between the listed rates as follows, on the compact layout.
+
+| Netlist | Corner | Last rate that holds (Gb/s) | Its swing (mV) | First rate that fails (Gb/s) | Its swing (mV) |
+|---|---|---|---|---|---|
+| schematic | typ | 6 | 315.2 | 8 | 247.2 |
+| schematic | slow | 5 | 263.9 | 6 | 229.2 |
+| extracted | typ | 5 | 259.3 | 6 | 217.0 |
+| extracted | slow | 3 | 267.5 | 4 | 216.2 |
+
+### Compact frame against the full frame
+
+The full-frame figures are for the layout of `plk_cmlbuf_1` as it first landed (commit 927404d), 69 sites wide with its devices in the lower half of the row. They were made on a checkout of that commit with the benches of this commit copied in, with `signoff sim signoff/plisk.toml BENCH --corner CORNER` (extracted netlists). The compact figures are from the run above. The schematic does not change, so the schematic figures of the two layouts are the same.
+
+| Figure | Schematic, typ | Full, typ | Compact, typ | Schematic, slow | Full, slow | Compact, slow |
+|---|---|---|---|---|---|---|
+| Width (um) | | 33.12 | 22.08 | | 33.12 | 22.08 |
+| Area (um2) | | 125.19 | 83.46 | | 125.19 | 83.46 |
+| delay_rise_ps | 46.2 | 73.2 | 66.6 | 49.2 | 81.5 | 74.2 |
+| delay_fall_ps | 42.3 | 65.7 | 63.5 | 48.0 | 76.8 | 73.5 |
+| rate_gbps | 6 | 4 | 5 | 5 | 3 | 3 |
+| Rate swing at the last rate that holds (mV) | 315.2 | 281.1 | 259.3 | 263.9 | 250.7 | 267.5 |
+| chain10 swing_mv | 381.6 | 376.6 | 379.2 | 317.8 | 315.3 | 316.2 |
+| load_ff | 40.8 | 63.3 | 57.5 | 36.2 | 59.6 | 53.7 |
+| tail_ua | 223.3 | 222.1 | 222.1 | 174.2 | 173.1 | 173.2 |
+
+The compact frame takes a third less area and 6.6 ps (typ) and 7.3 ps (slow) off the delay, because the X track no longer runs past the tail to a pin at the far end of the cell, and C at X falls by 5.8 fF. The layout still adds 20 ps at typ and 25 ps at slow to the schematic. `signoff run`'s extracted netlist puts about 5 fF of wiring on each of X, X_N, A and A_N, mostly where the drain tracks and the A, source and A_N tracks run side by side along the ten-unit pair. Of the 16.7 fF that the layout adds to C at X, 7.1 fF comes from the cell's own outputs and 9.7 fF from the inputs of its two loads (ngspice runs of the load bench's probe with schematic loads on the extracted cell and the reverse, which are not part of the repository). At slow the full frame held 3 Gb/s by 0.7 mV and the compact one holds it by 17.5 mV.
 
 ## Kit cells beside plisk
 
@@ -235,62 +275,12 @@ At typ the extracted cell is faster than its schematic. The kit's MOS models add
 
 ### Reading across
 
-| Cell | Area (um2) | Supply current, typ (uA) | Supply current, slow (uA) |
-|---|---|---|---|
-| sg13g2_buf_4, 1 Gb/s into two inputs, extracted | 14.52 | 18.3 | 16.1 |
-| plk_cmlbuf_1, tail current, extracted | 125.19 (33.12 by 3.78) | 222.1 | 173.1 |
+| Cell | Area (um2) | Delay, larger edge, typ sch / ext (ps) | Delay, larger edge, slow sch / ext (ps) | Supply current, typ sch / ext (uA) | Supply current, slow sch / ext (uA) |
+|---|---|---|---|---|---|
+| sg13g2_buf_4, into two sg13g2_buf_4 inputs, 1 Gb/s | 14.52 | 69.3 / 68.7 | 109.9 / 111.5 | 18.4 / 18.3 | 15.9 / 16.1 |
+| plk_cmlbuf_1, full frame, into two plk_cmlbuf_1 inputs | 125.19 | 46.2 / 73.2 | 49.2 / 81.5 | 223.3 / 222.1 | 174.2 / 173.1 |
+| plk_cmlbuf_1, compact frame, into two plk_cmlbuf_1 inputs | 83.46 | 46.2 / 66.6 | 49.2 / 74.2 | 223.3 / 222.1 | 174.2 / 173.2 |
 
-The area of `plk_cmlbuf_1` is from `python3 benches/lef_area.py plk_cmlbuf_1 --lef build/lef/plk_cmlbuf_1.lef` and its tail current is the `plk_cmlbuf_1_tail` row of the extracted results above. The CML buffer is 8.6 times the area of the kit buffer, and at 1 Gb/s it draws 12 times its current at typ and 11 times at slow. The tail current does not depend on the data rate, whereas the kit buffer's current grows with the toggle rate. The delay of `plk_cmlbuf_1` comes from its own delay bench, which is not in this file yet.
+The current of `sg13g2_buf_4` is its average at 1 Gb/s, and that of `plk_cmlbuf_1` is its tail current, which does not depend on the data rate. After extraction the compact CML buffer is 5.7 times the area of the kit buffer, 3% faster at typ and 33% faster at slow, and it draws 12 times its 1 Gb/s current at typ and 11 times at slow. The CML delay is nearly flat over the corners, because the swing and so R_L C track the supply through the replica bias, while the kit buffer slows by 62% at slow.
 
 The comparisons of `sg13g2_mux2_1` and of a divider of two `sg13g2_dlhq_1` are not built yet and stand in `signoff/pending`.
-
-### Delay and rate, layout as landed (69 sites, 33.12 um)
-
-These figures are for the layout of `plk_cmlbuf_1` as it first landed, 69 sites (33.12 um) wide, with its devices in the lower half of the row. The schematic figures were made with the first set of commands below, and the extracted ones with the second, from the repository root after `make` and with `PDK=ihp-sg13g2`.
-
-```
-signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
-```
-
-```
-signoff run signoff/plisk.toml
-signoff sim signoff/plisk.toml plk_cmlbuf_1_load --corner CORNER
-```
-
-The extracted delay, rate and chain swing are from `signoff run`, with `delay_ps` and `rate_gbps` in `build/signoff/plisk/spec/values.csv` and the two edges in `build/signoff/plisk/spec/plk_cmlbuf_1/CORNER/run.log`. No row names the load bench, so `signoff run` does not simulate it, and its extracted figures are from `signoff sim` without `--schematic`, which simulates the extracted netlists.
-
-| Bench | Figure | typ, schematic | typ, extracted | slow, schematic | slow, extracted |
-|---|---|---|---|---|---|
-| plk_cmlbuf_1 | delay_rise_ps | 46.2 | 73.2 | 49.2 | 81.5 |
-| plk_cmlbuf_1 | delay_fall_ps | 42.3 | 65.7 | 48.0 | 76.8 |
-| plk_cmlbuf_1 | delay_ps | 46.2 | 73.2 | 49.2 | 81.5 |
-| plk_cmlbuf_1_rate | rate_gbps | 6 | 4 | 5 | 3 |
-| chain10 | swing_mv | 381.6 | 376.6 | 317.8 | 315.3 |
-| plk_cmlbuf_1_load | load_ohm | 1645 | 1659 | 1810 | 1826 |
-| plk_cmlbuf_1_load | load_ff | 40.8 | 63.3 | 36.2 | 59.6 |
-| plk_cmlbuf_1_load | load_held_ff | 23.6 | 42.6 | 23.2 | 42.7 |
-| plk_cmlbuf_1_load | hand_delay_ps | 46.3 | 72.5 | 45.2 | 75.1 |
-
-The rising edge is the slower one at both corners, so `delay_ps` is `delay_rise_ps` throughout. The layout adds 27 ps at typ and 32 ps at slow, and the hand estimate 0.69 R_L C follows it, because the extracted wiring and diffusion add about 23 fF to X. The estimate is within 1% of the bench at typ and 8% below it at slow.
-
-The swing at the tenth buffer falls below 250 mV between the listed rates as follows.
-
-| Netlist | Corner | Last rate that holds | Its swing (mV) | First rate that fails | Its swing (mV) |
-|---|---|---|---|---|---|
-| schematic | typ | 6 | 316.3 | 8 | 248.7 |
-| schematic | slow | 5 | 264.5 | 6 | 230.0 |
-| extracted | typ | 4 | 282.2 | 5 | 228.2 |
-| extracted | slow | 3 | 251.7 | 4 | 191.7 |
-
-Note that the extracted figure at slow holds by only 1.7 mV, so a small change to the layout can move it by a whole step of the list.
-
-The wall times of each run are given below, because the rate bench is the longest run of `signoff run` and sets its length. They were taken on 8 cores shared with other jobs. The schematic and extracted load times are the wall times of `signoff sim`. The other extracted times run from the start of each run's deck to the end of its log in `build/signoff/plisk/spec/BENCH/CORNER/`.
-
-| Bench | typ, schematic (s) | typ, extracted (s) | slow, schematic (s) | slow, extracted (s) |
-|---|---|---|---|---|
-| plk_cmlbuf_1 | 6.5 | 85 | 6.0 | 92 |
-| plk_cmlbuf_1_rate | 32 | 605 | 25 | 347 |
-| chain10 | 14 | 374 | 13 | 294 |
-| plk_cmlbuf_1_load | 2.9 | 12.6 | 3.2 | 12.6 |
-
-The whole `signoff run` took 636 s, of which the spec check took 631 s. The rate bench simulates one rate more than the limit that it finds, so its time grows with that limit. At about 120 s a rate at typ after extraction, a layout that holds every rate up to 16 Gb/s would take about 20 minutes at typ.
