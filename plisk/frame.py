@@ -400,10 +400,10 @@ class FrameCheck:
             self.fail(f"{names[name]} does not run over the whole cell width without a gap, {pieces} x = {covered} um")
 
     def nmos_spacing(self):
-        # The separation check also reports N+ Activ that touches NWell, at distance zero
+        # Hold NW.d exactly, as the kit's deck does; the separation check also reports N+ Activ that touches NWell
         least = self.rules["NW_d"]
         nmos = self.regions["Activ"] - self.regions["pSD"] - self.regions["NWell"]
-        near_pairs = nmos.separation_check(self.regions["NWell"], self.nm(least - EDGE_TOLERANCE))
+        near_pairs = nmos.separation_check(self.regions["NWell"], self.nm(least))
         for pair in list(near_pairs.each())[:3]:
             self.fail(f"NMOS Activ is {um(pair.distance() * self.dbu)} from NWell along its edge at "
                       f"{self.place(pair.first.bbox())}, NW.d is {um(least)}")
@@ -494,10 +494,10 @@ class FrameCheck:
             self.edge(f"NWell {side} edge band top", box.top * dbu, frame.nwell_top)
             self.edge(f"NWell {side} overhang", (-box.left if left else box.right - width) * dbu, frame.nwell_overhang)
 
-            # Carry the band at full height for NW.a inside the boundary, with no NWell below it
+            # Carry the band at full height for NW.a inside the boundary, with no NWell below it. NW.a is a rule,
+            # so it is held exactly, and only the kit's measured bottom and top take the edge tolerance.
             span = (0, band) if left else (width - band, width)
-            inner = self.box(span[0] + (0 if left else tolerance), bottom + tolerance,
-                             span[1] - (tolerance if left else 0), top - tolerance)
+            inner = self.box(span[0], bottom + tolerance, span[1], top - tolerance)
             missing = inner - nwell
             if not missing.is_empty():
                 self.fail(f"NWell {side} edge band does not fill {um(rules['NW_a'])} (NW.a) inside the boundary "
@@ -510,7 +510,7 @@ class FrameCheck:
 
         # Hold the NWell tie in a strip over the whole width
         strip_bottom = frame.nwell_tie_band[0] - rules["NW_e"]
-        missing = self.box(0, self.nm(strip_bottom) + tolerance, width, top - tolerance) - nwell
+        missing = self.box(0, self.nm(strip_bottom), width, top - tolerance) - nwell
         if not missing.is_empty():
             self.fail(f"NWell strip does not cover the cell width from y = {um(strip_bottom)} "
                       f"(NWell tie bottom less NW.e) to {um(frame.nwell_top)}, it misses {self.place(missing.bbox())}")
@@ -518,7 +518,7 @@ class FrameCheck:
     def compact_psd(self):
         frame, rules, dbu = self.frame, self.rules, self.dbu
         width, tolerance = self.width, self.tolerance
-        nwell = self.regions["NWell"].sized(tolerance)
+        nwell = self.regions["NWell"]
         clearance = rules["pSD_b"] + frame.psd_overhang_largest
 
         # Sort every pSD polygon into the tie band, the edge bands and the rest
@@ -559,7 +559,7 @@ class FrameCheck:
             overhang = -band.x_left if side == "left" else band.x_right
             self.edge(f"pSD {side} edge band overhang", overhang, frame.psd_overhang)
             extent = groups[side][0].bbox().width() * dbu
-            if extent < rules["pSD_a"] - EDGE_TOLERANCE - 1e-9:
+            if extent < rules["pSD_a"] - 1e-9:
                 self.fail(f"pSD {side} edge band is {um(extent)} wide, pSD.a is {um(rules['pSD_a'])}")
             if not (db.Region(groups[side][0]) - nwell).is_empty():
                 self.fail(f"pSD {side} edge band ends outside NWell")
@@ -574,7 +574,7 @@ class FrameCheck:
             if not (region - nwell).is_empty():
                 self.fail(f"rppd implant at {self.place(box)} is not wholly inside NWell")
             for side, distance in (("left", box.left * dbu), ("right", (width - box.right) * dbu)):
-                if distance < clearance - EDGE_TOLERANCE - 1e-9:
+                if distance < clearance - 1e-9:
                     self.fail(f"rppd implant at {self.place(box)} is {um(distance)} from the {side} boundary, "
                               f"the least is {um(clearance)} (pSD.b plus the largest kit pSD overhang)")
 

@@ -18,6 +18,9 @@ WIDTH = 1.92
 COMPACT_WIDTH = 4.80
 STEP = 0.001
 EDGE_PAST = EDGE_TOLERANCE + STEP
+
+# Limits from the kit's rules are held exactly, so a case just past one is a single step
+RULE_PAST = STEP
 GRID_PAST = GRID_TOLERANCE + STEP
 
 ACTIV, PSD, NWELL, GATPOLY, POLYRES = (1, 0), (14, 0), (31, 0), (5, 0), (128, 0)
@@ -366,24 +369,24 @@ def test_tie_short_of_boundary_fails(tmp_path, kind, zone):
 # NMOS spacing to NWell, both frames
 
 def test_full_nmos_near_nwell_fails(tmp_path):
-    shapes = replace(clean_shapes(), ACTIV, (0.3, 0.5, 1.2, 1.3), (0.3, 0.5, 1.2, 1.75 - NW_D + EDGE_PAST))
+    shapes = replace(clean_shapes(), ACTIV, (0.3, 0.5, 1.2, 1.3), (0.3, 0.5, 1.2, 1.75 - NW_D + RULE_PAST))
     failures = run_check(tmp_path, shapes)
-    assert failures == [f"{CELL}: NMOS Activ is 0.304 um from NWell along its edge at x 0.300 to 1.200, "
-                        "y 1.446 um, NW.d is 0.310 um"]
+    assert failures == [f"{CELL}: NMOS Activ is 0.309 um from NWell along its edge at x 0.300 to 1.200, "
+                        "y 1.441 um, NW.d is 0.310 um"]
 
 
 @pytest.mark.parametrize("where", ["edge band", "strip", "pocket"])
 def test_compact_nmos_near_nwell_fails(tmp_path, where):
     shapes = compact_shapes()
     if where == "edge band":
-        replace(shapes, ACTIV, NMOS_LOW, (0.72 + NW_D - EDGE_PAST, 0.5, 2.7, 1.8))
+        replace(shapes, ACTIV, NMOS_LOW, (0.72 + NW_D - RULE_PAST, 0.5, 2.7, 1.8))
     elif where == "strip":
-        replace(shapes, ACTIV, NMOS_HIGH, (3.0, 0.5, 3.7, STRIP_BOTTOM - NW_D + EDGE_PAST))
+        replace(shapes, ACTIV, NMOS_HIGH, (3.0, 0.5, 3.7, STRIP_BOTTOM - NW_D + RULE_PAST))
     else:
-        replace(shapes, ACTIV, NMOS_LOW, (1.1, 0.5, 2.7, POCKET[1] - NW_D + EDGE_PAST))
+        replace(shapes, ACTIV, NMOS_LOW, (1.1, 0.5, 2.7, POCKET[1] - NW_D + RULE_PAST))
     failures = run_check(tmp_path, shapes, "compact")
     assert len(failures) == 1
-    assert has(failures, "NMOS Activ is 0.304 um from NWell")
+    assert has(failures, "NMOS Activ is 0.309 um from NWell")
 
 
 def test_nmos_touching_nwell_fails(tmp_path):
@@ -425,24 +428,25 @@ def test_compact_clean_holds(tmp_path):
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_compact_at_every_tolerance_holds(tmp_path, side):
+def test_compact_at_every_limit_holds(tmp_path, side):
+    # Kit figures sit at their tolerance, rule limits exactly at the rule
     width = COMPACT_WIDTH
     shapes = compact_shapes()
     tolerance = EDGE_TOLERANCE
-    replace(shapes, NWELL, (-0.24, 1.75, 0.72, 4.17), (-0.24 - tolerance, 1.75 - tolerance, NW_A - tolerance, 4.17))
-    replace(shapes, NWELL, (0, 3.39, width, 4.17), (0, STRIP_BOTTOM + tolerance, width, 4.17))
+    replace(shapes, NWELL, (-0.24, 1.75, 0.72, 4.17), (-0.24 - tolerance, 1.75 - tolerance, NW_A, 4.17))
+    replace(shapes, NWELL, (0, 3.39, width, 4.17), (0, STRIP_BOTTOM, width, 4.17))
     replace(shapes, NWELL, POCKET, (0.4, 2.2, 2.64, 3.2))
-    replace(shapes, PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, PSD_A - 0.07 - tolerance, 3.60))
-    replace(shapes, PSD, (width - 0.38, 1.76, width + 0.07, 3.60), (width - 0.72 - tolerance, 1.76, width + 0.07, 3.60))
-    replace(shapes, PSD, IMPLANT, (CLEARANCE - tolerance, 2.3, 2.54, 3.1))
-    replace(shapes, ACTIV, NMOS_HIGH, (3.0, 0.5, 3.7, STRIP_BOTTOM + tolerance - NW_D + tolerance))
+    replace(shapes, PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, PSD_A - 0.07, 3.60))
+    replace(shapes, PSD, (width - 0.38, 1.76, width + 0.07, 3.60), (width - 0.72, 1.76, width + 0.07, 3.60))
+    replace(shapes, PSD, IMPLANT, (CLEARANCE, 2.3, 2.54, 3.1))
+    replace(shapes, ACTIV, NMOS_HIGH, (3.0, 0.5, 3.7, STRIP_BOTTOM - NW_D))
     replace(shapes, ACTIV, (0, -0.15, width, 0.15), (tolerance, -0.15, width, 0.15))
     assert run_check(tmp_path, on_side(shapes, side), "compact") == []
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_compact_edge_band_narrower_than_nw_a_fails(tmp_path, side):
-    shapes = replace(compact_shapes(), NWELL, (-0.24, 1.75, 0.72, 4.17), (-0.24, 1.75, NW_A - EDGE_PAST, 4.17))
+    shapes = replace(compact_shapes(), NWELL, (-0.24, 1.75, 0.72, 4.17), (-0.24, 1.75, NW_A - RULE_PAST, 4.17))
     failures = run_check(tmp_path, on_side(shapes, side), "compact")
     assert len(failures) == 1
     assert has(failures, f"NWell {side} edge band does not fill 0.620 um (NW.a)")
@@ -465,7 +469,7 @@ def test_compact_edge_overhang_past_tolerance_fails(tmp_path, side, offset):
 
 def test_compact_strip_bottom_too_high_fails(tmp_path):
     width = COMPACT_WIDTH
-    shapes = replace(compact_shapes(), NWELL, (0, 3.39, width, 4.17), (0, STRIP_BOTTOM + EDGE_PAST, width, 4.17))
+    shapes = replace(compact_shapes(), NWELL, (0, 3.39, width, 4.17), (0, STRIP_BOTTOM + RULE_PAST, width, 4.17))
     failures = run_check(tmp_path, shapes, "compact")
     assert len(failures) == 1
     assert has(failures, "NWell strip does not cover the cell width from y = 3.390 um")
@@ -480,14 +484,14 @@ def test_compact_nwell_in_two_pieces_fails(tmp_path):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_compact_psd_edge_band_too_narrow_fails(tmp_path, side):
-    shapes = replace(compact_shapes(), PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, PSD_A - 0.07 - EDGE_PAST, 3.60))
+    shapes = replace(compact_shapes(), PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, PSD_A - 0.07 - RULE_PAST, 3.60))
     failures = run_check(tmp_path, on_side(shapes, side), "compact")
-    assert failures == [f"{CELL}: pSD {side} edge band is 0.304 um wide, pSD.a is 0.310 um"]
+    assert failures == [f"{CELL}: pSD {side} edge band is 0.309 um wide, pSD.a is 0.310 um"]
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_compact_psd_edge_band_outside_nwell_fails(tmp_path, side):
-    shapes = replace(compact_shapes(), PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, 0.72 + EDGE_PAST, 3.60))
+    shapes = replace(compact_shapes(), PSD, (-0.07, 1.76, 0.38, 3.60), (-0.07, 1.76, 0.72 + RULE_PAST, 3.60))
     failures = run_check(tmp_path, on_side(shapes, side), "compact")
     assert failures == [f"{CELL}: pSD {side} edge band ends outside NWell"]
 
@@ -505,10 +509,10 @@ def test_compact_psd_edge_band_edges_past_tolerance_fail(tmp_path, side):
 def test_compact_rppd_implant_near_boundary_fails(tmp_path, side):
     shapes = compact_shapes()
     replace(shapes, NWELL, POCKET, (0.4, 2.2, 2.64, 3.2))
-    replace(shapes, PSD, IMPLANT, (CLEARANCE - EDGE_PAST, 2.3, 2.54, 3.1))
+    replace(shapes, PSD, IMPLANT, (CLEARANCE - RULE_PAST, 2.3, 2.54, 3.1))
     failures = run_check(tmp_path, on_side(shapes, side), "compact")
     assert len(failures) == 1
-    assert has(failures, f"is 0.604 um from the {side} boundary, the least is 0.610 um")
+    assert has(failures, f"is 0.609 um from the {side} boundary, the least is 0.610 um")
 
 
 def test_compact_pmos_finger_fails(tmp_path):

@@ -126,9 +126,9 @@ The rule values are read from the kit's KLayout rule deck, `$PDK_ROOT/ihp-sg13g2
 | pSD edge band, least width | compact | 0.31 | `pSD_a` |
 | rppd implant to the left and right boundary, least | compact | 0.61 | `pSD_b` (0.31) plus `psd_overhang_largest` (0.30) |
 
-Every limit is applied with `EDGE_TOLERANCE`. A least width, spacing or clearance passes down to 5 nm below its value, a tie may end 5 nm short of the boundary, and pSD that must lie inside NWell may pass its edge by 5 nm. The check fails, rather than passes, on a missing or unreadable GDS, a GDS without the cell, a cell without prBoundary, a missing or unparsed edge table, a missing or unparsed rule deck, a rule missing from the deck and a frame other than `full` or `compact`.
+Every figure measured from the kit (an edge, a band height, an overhang) is held within `EDGE_TOLERANCE`, and a tie may end 5 nm short of the boundary. Every limit taken from the kit's rules (NW.a, NW.d, NW.e, pSD.a and pSD.b with the largest overhang) is held exactly, as the kit's DRC deck holds it, and pSD that must lie inside NWell must not pass its edge at all. The check fails, rather than passes, on a missing or unreadable GDS, a GDS without the cell, a cell without prBoundary, a missing or unparsed edge table, a missing or unparsed rule deck, a rule missing from the deck and a frame other than `full` or `compact`.
 
-The kit's own `sg13g2_inv_1` holds the full frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole. `tests/test_frame.py` draws a clean cell of each frame with `klayout.db`, and for every limit a case that sits at the tolerance and holds and a case 1 nm past it that fails.
+The kit's own `sg13g2_inv_1` holds the full frame, while the 12 kit cells with a lower NWell edge do not, because plisk cells keep the NWell band whole. `tests/test_frame.py` draws a clean cell of each frame with `klayout.db`, and for every limit a case that sits at it (a kit figure at its tolerance, a rule exactly at the rule) and holds, and a case 1 nm past it that fails.
 
 ## Densities
 
