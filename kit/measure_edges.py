@@ -3,7 +3,6 @@
 
 import argparse
 import hashlib
-import re
 import sys
 from collections import Counter
 from pathlib import Path
@@ -20,17 +19,7 @@ LEF_NAME = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 def lef_sizes(path):
-    sizes = {}
-    macro = None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["MACRO"]:
-            macro = words[1]
-        elif macro and words[:1] == ["SIZE"]:
-            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
-            if not match:
-                raise kit.KitError(f"{path}: SIZE line of {macro} does not parse: {line.strip()}")
-            sizes[macro] = (float(match[1]), float(match[2]))
+    sizes = {macro: kit.lef_size(path, macro) for macro in kit.lef_macros(path)}
     if not sizes:
         raise kit.KitError(f"{path}: no MACRO with a SIZE")
     return sizes

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -125,6 +126,33 @@ def drc_rules(names):
             raise KitError(f"{path}: rule {name} is {value!r}, not a positive length")
         values[name] = float(value)
     return values
+
+
+def lef_macros(path):
+    """Names of the MACROs of a LEF file, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such LEF file")
+    return re.findall(r"(?m)^\s*MACRO\s+(\S+)\s*$", path.read_text(errors="replace"))
+
+
+def lef_size(path, cell):
+    """(width, height) in um of one MACRO of a LEF file, from the one SIZE line of its one complete block."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such LEF file")
+    name = re.escape(cell)
+    blocks = re.findall(rf"(?ms)^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", path.read_text(errors="replace"))
+    if len(blocks) != 1:
+        raise KitError(f"{path}: {len(blocks)} complete MACRO {cell} blocks, not one")
+    sizes = [line.strip() for line in blocks[0].splitlines() if line.split()[:1] == ["SIZE"]]
+    if len(sizes) != 1:
+        raise KitError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines, not one")
+    match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", sizes[0])
+    try:
+        return float(match[1]), float(match[2])
+    except (TypeError, ValueError):
+        raise KitError(f"{path}: SIZE line of {cell} does not parse: {sizes[0]}") from None
 
 
 def stdcell_gds():
