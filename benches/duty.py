@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Duty cycle of a CMOS clock"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class DutyError(ValueError):
+    pass
+
+
+def read(path):
+    """Time, signal and supply columns of an ngspice wrdata file written with its vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise DutyError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows:
+        raise DutyError(f"{path}: empty")
+
+    # Hold the header to three names and every row to three finite numbers
+    names, *rows = rows
+    if len(names) != 3 or names[0].lower() != "time":
+        raise DutyError(f"{path}: header {' '.join(names)!r} is not time, signal and supply")
+    columns = ([], [], [])
+    for number, row in enumerate(rows, start=2):
+        if len(row) != 3:
+            raise DutyError(f"{path}: line {number} has {len(row)} values, not 3")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise DutyError(f"{path}: line {number} does not parse: {' '.join(row)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DutyError(f"{path}: line {number} is not finite: {' '.join(row)}")
+        for column, value in zip(columns, values):
+            column.append(value)
+
+    # Require time to move forward
+    times = columns[0]
+    if len(times) < 2:
+        raise DutyError(f"{path}: {len(times)} points")
+    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
+        if after <= before:
+            raise DutyError(f"{path}: time does not increase at line {number}")
+    return columns
+
+
+def crossings(times, signal, level):
+    """(time, rising) of every crossing of level, interpolated between points."""
+    found = []
+    for index in range(len(times) - 1):
+        low, high = signal[index], signal[index + 1]
+        if (low < level) == (high < level):
+            continue
+        fraction = (level - low) / (high - low)
+        found.append((times[index] + fraction * (times[index + 1] - times[index]), high >= level))
+    return found
+
+
+def area(times, signal, start, end):
+    """Integral of the piecewise-linear signal from start to end."""
+    def at(moment):
+        index = max(i for i in range(len(times) - 1) if times[i] <= moment)
+        fraction = (moment - times[index]) / (times[index + 1] - times[index])
+        return signal[index] + fraction * (signal[index + 1] - signal[index])
+
+    points = [(start, at(start))]
+    points += [(time, value) for time, value in zip(times, signal) if start < time < end]
+    points.append((end, at(end)))
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def measure(times, signal, supply):
+    """(duty from the 50% crossings, duty from the average) in %, over every whole period."""
+    vdd = sum(supply) / len(supply)
+    if vdd <= 0:
+        raise DutyError(f"supply averages {vdd} V")
+    edges = crossings(times, signal, vdd / 2)
+    if not edges:
+        raise DutyError(f"the signal never crosses {vdd / 2:.4g} V")
+
+    # Count whole periods from rising edge to rising edge
+    rises = [time for time, rising in edges if rising]
+    if len(rises) < 3:
+        raise DutyError(f"fewer than two whole periods ({max(len(rises) - 1, 0)})")
+
+    # Sum the high time of each period up to its one falling edge
+    high = 0
+    for start, end in zip(rises, rises[1:]):
+        falls = [time for time, rising in edges if not rising and start < time < end]
+        if len(falls) != 1:
+            raise DutyError(f"{len(falls)} falling edges in the period from {start:.6g} s")
+        high += falls[0] - start
+
+    span = rises[-1] - rises[0]
+    average = area(times, signal, rises[0], rises[-1]) / span
+    return 100 * high / span, 100 * average / vdd
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print duty_pct and duty_average_pct of a clock written by wrdata.")
+    parser.add_argument("file", nargs="?", help="wrdata file (default: duty.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    # Find the file of this run
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("duty: SIGNOFF_DIR is not set and no file is given", file=sys.stderr)
+            return 2
+        path = Path(folder) / "duty.txt"
+
+    # Print no figure at all when the waveform has none
+    try:
+        duty, average = measure(*read(path))
+    except DutyError as error:
+        print(f"duty: {error}", file=sys.stderr)
+        return 1
+    print(f"duty_pct = {duty:.4f}")
+    print(f"duty_average_pct = {average:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
