@@ -1,4 +1,4 @@
-plk_cmlbuf_1 tail current and delay
+plk_cmlbuf_1 tail current, delay and swing
 
 Vdd VDD 0 {vdd}
 xbias VBN VDD 0 plk_bias_1
@@ -20,6 +20,25 @@ xdriver s s_n A A_N VBN VDD 0 plk_cmlbuf_1
 xdut A A_N X X_N VBN VDD 0 plk_cmlbuf_1
 xload1 X X_N l1 l1_n VBN VDD 0 plk_cmlbuf_1
 xload2 X X_N l2 l2_n VBN VDD 0 plk_cmlbuf_1
+
+* Swing chain on a bias cell of its own, so that its edges do not reach the delay through VBN
+xbias_swing vbn_swing VDD 0 plk_bias_1
+
+* Kit source, 1010 at 1 Gb/s
+* The edges take 31 ps from rail to rail, which is 18.6 ps from 20 to 80%, the smallest slew of the
+* kit's Liberty grid.
+Vin in 0 dc 0 pulse(0 {vdd} 1n 31p 31p 969p 2n)
+xdrive cmos in VDD 0 sg13g2_buf_4
+xc2d cmos c c_n vbn_swing VDD 0 plk_c2d_1
+
+* Four buffers, the buffer for the swing and two buffer inputs on its outputs
+x1 c c_n m1 m1_n vbn_swing VDD 0 plk_cmlbuf_1
+x2 m1 m1_n m2 m2_n vbn_swing VDD 0 plk_cmlbuf_1
+x3 m2 m2_n m3 m3_n vbn_swing VDD 0 plk_cmlbuf_1
+x4 m3 m3_n m4 m4_n vbn_swing VDD 0 plk_cmlbuf_1
+xswing m4 m4_n sw sw_n vbn_swing VDD 0 plk_cmlbuf_1
+xswload1 sw sw_n sl1 sl1_n vbn_swing VDD 0 plk_cmlbuf_1
+xswload2 sw sw_n sl2 sl2_n vbn_swing VDD 0 plk_cmlbuf_1
 
 .control
 op
@@ -48,5 +67,26 @@ echo "delay_fall_ps = $&delay_fall_ps"
 * Report the larger edge
 let delay_ps = (delay_rise_ps + delay_fall_ps + abs(delay_rise_ps - delay_fall_ps))/2
 echo "delay_ps = $&delay_ps"
+
+* Find an edge of the swing buffer's X in each direction from the middle of its extremes
+meas tran sw_peak max v(sw) from=1.5n to=3.5n
+meas tran sw_trough min v(sw) from=1.5n to=3.5n
+let sw_rough = (sw_peak + sw_trough)/2
+meas tran sw_fall when v(sw)=$&sw_rough fall=1 td=1.5n
+meas tran sw_rise when v(sw)=$&sw_rough rise=1 td=$&sw_fall
+
+* Take the swing from the settled levels at the end of the bits before them
+let high_from = sw_fall - 150p
+let high_to = sw_fall - 50p
+let low_from = sw_rise - 150p
+let low_to = sw_rise - 50p
+meas tran sw_high avg v(sw) from=$&high_from to=$&high_to
+meas tran sw_low avg v(sw) from=$&low_from to=$&low_to
+let swing_mv = (sw_high - sw_low)*1000
+echo "swing_mv = $&swing_mv"
+
+* Report the peak to peak over the same period as well
+let peak_mv = (sw_peak - sw_trough)*1000
+echo "peak_mv = $&peak_mv"
 .endc
 .end

@@ -18,6 +18,9 @@ BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "benches"
 LAYOUT = Path(__file__).parent / "cases" / "layout"
 
+# Kit buffer and plk_c2d_1 in front of the swing chain of the buffer bench
+SOURCES = ["kitbuf_follow.sp", "c2d_fixed.sp"]
+
 
 def limit(row, bound):
     limits = tomllib.loads((ROOT / "signoff" / "plisk.limits.toml").read_text())
@@ -65,7 +68,8 @@ def run_on_kit(bench, tmp_path, corner):
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
     ]
-    header += [f".include {LAYOUT / f'{cell}.spice'}" for cell in ("plk_bias_1", "plk_cmlbuf_1")]
+    header += [f".include {LAYOUT / f'{cell}.spice'}" for cell in ("plk_bias_1", "plk_cmlbuf_1", "plk_c2d_1")]
+    header.append(f".include {kit.ref('sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
 
     # The kit's .spiceinit names $PDK, which may point at another kit here
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
@@ -165,7 +169,7 @@ def test_step_without_kick_reports_no_ring(tmp_path):
 
 def test_buffer_tail_current(tmp_path):
     # Give the outputs a cap, since the delay transient stalls on edges without one
-    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
+    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", *SOURCES],
                    replica_ua=200, tail_ua=230, load=1500, cap="20f")
     assert found["tail_ua"] == pytest.approx(230, rel=1e-4)
 
@@ -194,7 +198,7 @@ def test_gain_limit(tmp_path, load, holds):
 
 @pytest.mark.parametrize("t_rise, t_fall", [(60, 30), (30, 60)])
 def test_delay_takes_the_slower_edge(tmp_path, t_rise, t_fall):
-    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_skewed.sp"],
+    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_skewed.sp", *SOURCES],
                    replica_ua=200, tail_ua=200, swing=0.4, t_rise=f"{t_rise}p", t_fall=f"{t_fall}p")
     assert found["delay_rise_ps"] == pytest.approx(t_rise, abs=1)
     assert found["delay_fall_ps"] == pytest.approx(t_fall, abs=1)
@@ -202,9 +206,9 @@ def test_delay_takes_the_slower_edge(tmp_path, t_rise, t_fall):
 
 
 def test_buffer_that_never_toggles_reports_no_delay(tmp_path):
-    found, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_stuck.sp"],
+    found, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_stuck.sp", *SOURCES],
                         replica_ua=200, tail_ua=200, load=2000)
-    for name in ("delay_rise_ps", "delay_fall_ps", "delay_ps"):
+    for name in ("delay_rise_ps", "delay_fall_ps", "delay_ps", "swing_mv"):
         assert name not in found
         assert f"{name} = " in output
     assert found["tail_ua"] == pytest.approx(200, rel=1e-4)
@@ -213,7 +217,7 @@ def test_buffer_that_never_toggles_reports_no_delay(tmp_path):
 @pytest.mark.parametrize("bench", ["plk_cmlbuf_1", "plk_cmlbuf_1_rate", "plk_cmlbuf_1_load"])
 def test_garbled_buffer_fails(tmp_path, bench):
     with pytest.raises(pytest.fail.Exception, match=f"ngspice exited 1 on {bench}"):
-        run(bench, tmp_path, ["bias_fixed.sp", "cmlbuf_garbled.sp"], replica_ua=200, tail_ua=200)
+        run(bench, tmp_path, ["bias_fixed.sp", "cmlbuf_garbled.sp", *SOURCES], replica_ua=200, tail_ua=200)
 
 
 # Highest rate through the chain
@@ -274,7 +278,7 @@ def hand_delay(found):
 
 def test_delay_matches_rc_on_a_switched_standin(tmp_path):
     load, cap = 2000, 50e-15
-    delay, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
+    delay, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", *SOURCES],
                         replica_ua=200, tail_ua=200, load=load, cap=cap)
     found, _ = run("plk_cmlbuf_1_load", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp"],
                    replica_ua=200, tail_ua=200, load=load, cap=cap)
@@ -295,3 +299,14 @@ def test_delay_matches_rc_on_the_kit(tmp_path):
     print(f"plk_cmlbuf_1 at typ: delay {delay['delay_ps']:.2f} ps, load {found['load_ohm']:.0f} ohm, "
           f"{found['load_ff']:.2f} fF, 0.69 R C {hand:.2f} ps")
     assert delay["delay_ps"] == pytest.approx(hand, rel=0.2)
+
+
+# Buffer swing after four buffers from plk_c2d_1
+
+def test_buffer_swing_matches_tail_times_load(tmp_path):
+    # Fully switched stages pass on their tail current times their load, not the converter's swing
+    found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", *SOURCES],
+                   replica_ua=200, tail_ua=200, load=1800, cap="20f")
+    assert found["swing_mv"] == pytest.approx(360, rel=0.002)
+    assert found["peak_mv"] == pytest.approx(360, rel=0.002)
+
