@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -310,3 +311,59 @@ def test_buffer_swing_matches_tail_times_load(tmp_path):
     assert found["swing_mv"] == pytest.approx(360, rel=0.002)
     assert found["peak_mv"] == pytest.approx(360, rel=0.002)
 
+
+# Converter from CMOS
+
+def test_converter_matches_hand_values(tmp_path):
+    tail_ua, load, cap = 200, 1800, 50e-15
+    found, _ = run("plk_c2d_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", "kitbuf_follow.sp", "c2d_rc.sp"],
+                   replica_ua=200, tail_ua=tail_ua, load=load, cap=cap)
+    assert found["tail_ua"] == pytest.approx(tail_ua, rel=1e-3)
+    assert found["swing_mv"] == pytest.approx(tail_ua * 1e-6 * load * 1e3, rel=0.002)
+
+    # Take ln 2 R C for both edges, since the stand-in switches its tail at once
+    hand = math.log(2) * load * cap * 1e12
+    assert found["delay_rise_ps"] == pytest.approx(hand, rel=0.01)
+    assert found["delay_fall_ps"] == pytest.approx(hand, rel=0.01)
+
+
+# Chain from plk_c2d_1
+
+@pytest.mark.parametrize("load, holds", [(1255, True), (1245, False)])
+def test_chain_from_converter_swing_limit(tmp_path, load, holds):
+    found, _ = run("chain", tmp_path, ["bias_fixed.sp", "cmlbuf_switched.sp", *SOURCES],
+                   replica_ua=200, tail_ua=200, load=load)
+    assert found["swing_mv"] == pytest.approx(0.2 * load, abs=0.05)
+    assert (found["swing_mv"] >= limit("chain_swing", "min")) == holds
+
+
+# Converter to CMOS, with duty.py as signoff runs it
+
+@pytest.mark.parametrize("t_rise, t_fall, duty", [(30, 132, 60.2), (132, 30, 39.8)])
+def test_converter_duty_end_to_end(tmp_path, t_rise, t_fall, duty):
+    found, output = run("plk_d2c_1", tmp_path,
+                        ["bias_fixed.sp", "cmlbuf_switched.sp", *SOURCES, "d2c_skewed.sp", "flop_clock.sp"],
+                        replica_ua=200, tail_ua=200, load=1500, t_rise=f"{t_rise}p", t_fall=f"{t_fall}p")
+    tails = [float(value) for value in re.findall(r"^tail_ua = (\S+)$", output, re.MULTILINE)]
+    assert tails == pytest.approx([200, 200], rel=1e-3)
+
+    # Add ln 2 R C of the stand-in's output, 1 kohm into its own 10 fF and two 2 fF clock pins
+    output_rc = math.log(2) * 1e3 * 14e-15 * 1e12
+    assert found["delay_rise_ps"] == pytest.approx(t_rise + output_rc, abs=1)
+    assert found["delay_fall_ps"] == pytest.approx(t_fall + output_rc, abs=1)
+    assert found["delay_ps"] == max(found["delay_rise_ps"], found["delay_fall_ps"])
+
+    # Run the post script on what the deck wrote
+    print(f"duty.py in {tmp_path}", flush=True)
+    result = subprocess.run([sys.executable, str(BENCHES / "duty.py")], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    measured = figures(result.stdout)
+
+    # Hold X high for the 500 ps of the clock plus the fall delay less the rise delay
+    hand = (500 + found["delay_fall_ps"] - found["delay_rise_ps"]) / 10
+    assert measured["duty_pct"] == pytest.approx(hand, abs=0.02)
+    assert measured["duty_pct"] == pytest.approx(duty, abs=0.1)
+    assert measured["duty_average_pct"] == pytest.approx(measured["duty_pct"], abs=0.1)
+    assert not limit("plk_d2c_1_duty", "min") <= measured["duty_pct"] <= limit("plk_d2c_1_duty", "max")
