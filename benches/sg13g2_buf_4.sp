@@ -1,4 +1,4 @@
-sg13g2_buf_4 delay and supply current at fan-outs of four and two
+sg13g2_buf_4 delay and supply current at fan-outs of four and two and into two flop clock pins
 
 * Supplies
 * Each cell under test has a supply of its own, so that its current is read without its driver and load.
@@ -24,6 +24,14 @@ xdrive2 a2 in VDD 0 sg13g2_buf_4
 xdut2 x2 a2 VDD2 0 sg13g2_buf_4
 xload2a y2a x2 VDD 0 sg13g2_buf_4
 xload2b y2b x2 VDD 0 sg13g2_buf_4
+
+* Beside plk_d2c_1, a 1 GHz clock into two flop clock pins with D low and RESET_B high
+Vddf VDDF 0 {vdd}
+Vclock clock 0 dc 0 pulse(0 {vdd} 1n 31p 31p 469p 1n)
+xdrivef af clock VDD 0 sg13g2_buf_4
+xdutf xf af VDDF 0 sg13g2_buf_4
+xflop1 qf1 qf1_n xf 0 VDD VDD 0 sg13g2_dfrbp_1
+xflop2 qf2 qf2_n xf 0 VDD VDD 0 sg13g2_dfrbp_1
 
 .control
 * Read the static current with A low
@@ -80,5 +88,20 @@ let fo4_average_ua = -fo4_average*1e6
 let fo2_average_ua = -fo2_average*1e6
 echo "fo4_average_ua = $&fo4_average_ua"
 echo "fo2_average_ua = $&fo2_average_ua"
+
+* Time the fifth rising and falling edge of the clock into the flops
+meas tran flop2_rise trig v(af) val=$&half rise=5 targ v(xf) val=$&half rise=5
+meas tran flop2_fall trig v(af) val=$&half fall=5 targ v(xf) val=$&half fall=5
+let flop2_rise_ps = flop2_rise*1e12
+let flop2_fall_ps = flop2_fall*1e12
+let flop2_delay_ps = (flop2_rise_ps + flop2_fall_ps)/2 + abs(flop2_rise_ps - flop2_fall_ps)/2
+echo "flop2_rise_ps = $&flop2_rise_ps"
+echo "flop2_fall_ps = $&flop2_fall_ps"
+echo "flop2_delay_ps = $&flop2_delay_ps"
+
+* Average its supply current over four whole clock periods
+meas tran flop2_average avg i(Vddf) from=3.75n to=7.75n
+let flop2_average_ua = -flop2_average*1e6
+echo "flop2_average_ua = $&flop2_average_ua"
 .endc
 .end

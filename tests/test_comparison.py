@@ -20,6 +20,11 @@ LOADS = {"fo4": 4, "fo2": 2}
 SWITCHED = {"c_in": 5e-15, "c_out": 10e-15, "i_low": 100e-12, "i_high": 300e-12}
 PATTERN_HZ = 0.5e9
 DELAYS = [f"{load}_{name}_ps" for load in LOADS for name in ("rise", "fall", "delay", "mean")]
+DELAYS += ["flop2_rise_ps", "flop2_fall_ps", "flop2_delay_ps"]
+
+# Two flop clock pins of the stand-in, driven at 1 GHz
+FLOP_PINS = 2 * 2e-15
+CLOCK_HZ = 1e9
 
 
 def simulate(tmp_path, standin, **parameters):
@@ -30,6 +35,7 @@ def simulate(tmp_path, standin, **parameters):
     parameters.setdefault("vdd", 1.2)
     header = [f".param {name}={value}" for name, value in parameters.items()]
     header.append(f".include {CASES / standin}")
+    header.append(f".include {CASES / 'flop_clock.sp'}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join([title, *header, *body, ""]))
@@ -74,6 +80,12 @@ def test_larger_and_mean_delay_in_either_order(tmp_path, r_up, r_down):
         assert found[f"{load}_delay_ps"] == pytest.approx(max(rise, fall), abs=0.5)
         assert found[f"{load}_mean_ps"] == pytest.approx(sum(edges) / 2, abs=1e-3)
 
+    # Check the flop load the same way
+    capacitance = SWITCHED["c_out"] + FLOP_PINS
+    assert found["flop2_rise_ps"] == pytest.approx(math.log(2) * r_up * capacitance * 1e12, abs=0.5)
+    assert found["flop2_fall_ps"] == pytest.approx(math.log(2) * r_down * capacitance * 1e12, abs=0.5)
+    assert found["flop2_delay_ps"] == pytest.approx(max(found["flop2_rise_ps"], found["flop2_fall_ps"]), abs=1e-3)
+
 
 def test_buffer_that_never_switches_gives_no_delay(tmp_path):
     found, output = run(tmp_path, "kitbuf_stuck.sp")
@@ -98,6 +110,8 @@ def test_average_current_matches_c_v_f(tmp_path, vdd):
         capacitance = SWITCHED["c_out"] + fanout * SWITCHED["c_in"]
         hand = (capacitance * vdd * PATTERN_HZ + leakage) * 1e6
         assert found[f"{load}_average_ua"] == pytest.approx(hand, rel=0.002)
+    hand = ((SWITCHED["c_out"] + FLOP_PINS) * vdd * CLOCK_HZ + leakage) * 1e6
+    assert found["flop2_average_ua"] == pytest.approx(hand, rel=0.002)
 
 
 @pytest.mark.parametrize("i_low, i_high", [(100e-12, 300e-12), (300e-12, 100e-12)])
