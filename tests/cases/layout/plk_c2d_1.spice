@@ -12,6 +12,5 @@ XR2 VDD X_N VSS rppd w=0.5e-6 l=3.0e-6 m=1 b=0
 XR1 VDD X VSS rppd w=0.5e-6 l=3.0e-6 m=1 b=0
 XM1 X_N gate src VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 m=1
 XM2 X gate_n src VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 m=1
-XM3 src VDD tail VSS sg13_lv_nmos w=4.8u l=0.13u ng=6 m=1
-XM4 tail VBN VSS VSS sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
+XM4 src VBN VSS VSS sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 .ends
