@@ -21,12 +21,6 @@ def build(args):
         path = schematic.netlist(name)
         if args.netlist_only:
             continue
-
-        # Netlist a cell whose layout is still being drawn, so that its schematic can be simulated.
-        # Asked for by name, it still fails for want of a generator.
-        if args.all and name not in layout.GENERATORS:
-            print(f"  {name}: netlist only, no layout generator yet", flush=True)
-            continue
         print(f"layout {name}", flush=True)
         gds, _ = layout.build(name, path)
         failures = own_checks(gds, name)

@@ -1,5 +1,7 @@
 """Command-line tests."""
 
+import pytest
+
 from plisk import cli
 
 
@@ -29,23 +31,11 @@ def test_kit_missing_fails(monkeypatch, tmp_path, capsys):
     assert "no ihp-sg13g2 kit" in capsys.readouterr().err
 
 
-def test_all_netlists_a_cell_without_a_generator(monkeypatch, capsys):
-    from plisk import layout, schematic
-
-    built = []
-    monkeypatch.setattr(cli.kit, "CELLS", ["plk_cmlbuf_1", "plk_d2c_1"])
-    monkeypatch.setattr(schematic, "netlist", lambda name: f"{name}.spice")
-    monkeypatch.setattr(layout, "build", lambda name, path: built.append(name) or ("gds", "lef"))
-    monkeypatch.setattr(cli, "own_checks", lambda gds, name: [])
-    assert cli.main(["build", "--all"]) == 0
-    print(capsys.readouterr().out)
-    assert built == ["plk_cmlbuf_1"]
-
-
-def test_cell_without_a_generator_fails_by_name(monkeypatch, capsys):
+@pytest.mark.parametrize("words", [["build", "plk_nolayout_1"], ["build", "--all"]])
+def test_cell_without_a_generator_fails(monkeypatch, capsys, words):
     from plisk import schematic
 
-    monkeypatch.setattr(cli.kit, "CELLS", ["plk_d2c_1"])
+    monkeypatch.setattr(cli.kit, "CELLS", ["plk_nolayout_1"])
     monkeypatch.setattr(schematic, "netlist", lambda name: f"{name}.spice")
-    assert cli.main(["build", "plk_d2c_1"]) == 2
-    assert "no layout generator for plk_d2c_1" in capsys.readouterr().err
+    assert cli.main(words) == 2
+    assert "no layout generator for plk_nolayout_1" in capsys.readouterr().err
