@@ -7,7 +7,7 @@ import pytest
 
 from plisk import frame, layout
 from plisk.layout import contacts, netlist
-from plisk.layout.draw import Canvas, draw_frame, kit_frame, nmos_band, pmos_band
+from plisk.layout.draw import Canvas, CmosColumn, draw_frame, kit_frame, nmos_band, pmos_band, side_margin
 from plisk.layout.netlist import Device
 from plisk.layout.rules import diffusion_contacts, fingers, gate_contacts
 
@@ -126,8 +126,8 @@ def test_buffer_tail_rows_share_their_bridges(buffer):
     ((620, 10000 - 615, 3390), False),
     ((620, 10000 - 620, 3395), False),
 ])
-def test_compact_frame_bands_at_the_limit(wells, holds):
-    canvas = Canvas("plk_frame_1")
+def test_compact_rowbands_at_the_limit(wells, holds):
+    canvas = Canvas("plk_row1")
     if holds:
         draw_frame(canvas, kit_frame(), 10000, wells=wells)
         return
@@ -287,3 +287,33 @@ def test_finger_just_past_the_limit_fails():
 def test_finger_is_never_re_split():
     assert fingers(finger_device(4800, 6), 960) == (6, 800)
     assert fingers(finger_device(4800, 10), 960) == (10, 480)
+
+
+def column_device(name, kind, drain, gate, source, w):
+    return Device(name=name, kind=kind, nets={"d": drain, "g": gate, "s": source, "b": "VSS" if kind == "nmos" else "VDD"},
+                  w=w, l=130)
+
+
+def test_cmos_columns_hold_the_rowand_contacts(tmp_path):
+    row = kit_frame()
+    canvas = Canvas("plk_columns_1")
+    inverter = CmosColumn(canvas, row, column_device("XN1", "nmos", "Y", "A", "VSS", 740),
+                          column_device("XP1", "pmos", "Y", "A", "VDD", 1120), x=side_margin(row), mirror=True)
+    passing = CmosColumn(canvas, row, column_device("XN2", "nmos", "Y", "VDD", "Z", 740),
+                         column_device("XP2", "pmos", "Y", "VSS", "Z", 1120), after=inverter)
+    print(f"inverter at {inverter.x} nm, pass gate at {passing.x} nm", flush=True)
+    assert set(inverter.pads) == {"A"} and set(passing.pads) == {"VDD", "VSS"}
+    assert inverter.joins["Y"][3] == "Metal1" and passing.joins["Z"][3] == "Metal2"
+    width = -(-(passing.extent[1] + 200) // SITE) * SITE
+    draw_frame(canvas, row, width)
+    gds = tmp_path / "plk_columns_1.gds"
+    canvas.write(gds)
+    assert frame.check(gds, "plk_columns_1", "full") == []
+    assert contacts.check(gds, "plk_columns_1") == []
+
+
+def test_cmos_column_too_wide_for_two_pads_fails():
+    canvas = Canvas("plk_columns_1")
+    with pytest.raises(ValueError, match="XN2/XP2.*no room for two gate pads"):
+        CmosColumn(canvas, kit_frame(), column_device("XN2", "nmos", "Y", "VDD", "Z", 960),
+                   column_device("XP2", "pmos", "Y", "VSS", "Z", 1240))

@@ -121,6 +121,11 @@ def implant_margin(frame):
     return RULES["pSD.b"] + frame.psd_overhang_most
 
 
+def side_margin(frame):
+    """Least distance of PMOS Activ from a side of a full-frame cell, inside the kit's pSD overhang (pSD.c)."""
+    return max(RULES["pSD.c"] - frame.psd_overhang, -(-RULES["Act.b"] // 10) * 5)
+
+
 def draw_frame(canvas, frame, width, wells=None):
     """Row frame: full, or compact where `wells` gives the inner x of each NWell edge band and the strip bottom."""
     height = frame.height
@@ -323,3 +328,265 @@ class Resistor:
             canvas.box("Metal1", end + sign * near, y + 20, end + sign * far, y + width - 20)
         self.heads = (x - (near + far) // 2, x + length + (near + far) // 2)
         self.extent = (x - reach, x + length + reach)
+
+
+RAILS = ("VSS", "VDD")
+
+# Least distance between shapes of two neighbouring columns, by layer pair
+SPACING = {
+    ("Activ", "Activ"): RULES["Act.b"],
+    ("GatPoly", "GatPoly"): RULES["Gat.b"],
+    ("GatPoly", "Activ"): RULES["Gat.d"],
+    ("Activ", "GatPoly"): RULES["Gat.d"],
+    ("Metal1", "Metal1"): RULES["M1.b"],
+    ("Metal2", "Metal2"): RULES["M2.b"],
+}
+
+
+class CmosColumn:
+    """One NMOS finger in the NMOS band under one PMOS finger in the NWell band, each ng=1, on one gate line.
+
+    Call it as CmosColumn(canvas, frame, nmos, pmos, x=left, after=column, mirror=False, pad="middle") with two
+    netlist Devices of equal length. When they share a gate net (an inverter), one poly gate runs through both
+    fingers and its contact pad lies between the bands on the side whose nets differ, the source side, which is
+    on the left unless mirrored. pad sets its height there (low, middle or high). When the gates differ (a pass
+    gate), each has its own pad between the bands, the NMOS one low and right of the gate line, the PMOS one high
+    and left, swapped when mirrored.
+
+    A side whose NMOS and PMOS nets are equal is joined: on Metal1 through the gap beside a shared pad, on Metal2
+    between two pads. VSS on an NMOS side, VDD on a PMOS side and a separate gate on VDD or VSS are run to their
+    rails. The Activ starts at x, or at the least pitch right of the column `after` if that is further.
+
+    Afterwards side(net) is the x of the diffusion column on a net, pads maps each gate net to its Metal1 box,
+    joins maps each joined net to (x, bottom, top, layer), and columns maps ("nmos" or "pmos", net) to the Metal1
+    box over that diffusion column. Boxes are (x1, y1, x2, y2) in nm.
+    """
+
+    def __init__(self, canvas, frame, nmos, pmos, x=0, after=None, mirror=False, pad="middle"):
+        for device in (nmos, pmos):
+            if device.ng != 1:
+                raise ValueError(f"{device.name}: ng = {device.ng}, and a CMOS column draws single fingers")
+        if nmos.l != pmos.l:
+            raise ValueError(f"{nmos.name} and {pmos.name} must have one length to share a column")
+        self.canvas = canvas
+        self.frame = frame
+        self.nmos, self.pmos = nmos, pmos
+        self.length = nmos.l
+        self.sign = -1 if mirror else 1
+        self.local = []
+        self.offset = self.length // 2 + RULES["Cnt.f"] + CONT // 2
+        self.half = self.offset + CONT // 2 + RULES["Cnt.c"]
+
+        # Check both fingers against their bands
+        low, high = nmos_band(frame)
+        p_low, p_high = pmos_band(frame)
+        for device, band, name in ((nmos, high - low, "NMOS"), (pmos, p_high - p_low, "PMOS")):
+            if device.w > band:
+                raise ValueError(f"{device.name}: a finger of {device.w / 1000:.3f} um does not fit the {name} band, "
+                                 f"whose largest finger is {band / 1000:.3f} um")
+            if diffusion_contacts(device.w) == 0:
+                raise ValueError(f"{device.name}: a finger of {device.w} nm holds no contact")
+        self.n_span = (low, low + nmos.w)
+        self.p_span = (p_high - pmos.w, p_high)
+
+        # Put equal nets on one side; the NMOS source is on the left
+        n_sides = (nmos.nets["s"], nmos.nets["d"])
+        p_sides = (pmos.nets["s"], pmos.nets["d"])
+        if p_sides[0] == n_sides[1] or p_sides[1] == n_sides[0]:
+            p_sides = p_sides[::-1]
+        self.n_sides, self.p_sides = n_sides, p_sides
+        joined = [index for index in (0, 1) if n_sides[index] == p_sides[index]]
+
+        self.diffusion()
+        shared = nmos.nets["g"] == pmos.nets["g"]
+        if shared:
+            self.shared_gate(joined, pad)
+        else:
+            self.separate_gates(joined)
+        self.rails()
+
+        # Place and draw
+        centre = x + self.half
+        if after is not None:
+            centre = max(centre, self.least_centre(after))
+        self.x = -(-centre // 5) * 5
+        self.outline = []
+        for layer, box in self.local:
+            placed = self.place(box)
+            self.outline.append((layer, placed))
+            canvas.box(layer, *placed)
+        self.left, self.right = self.x - self.half, self.x + self.half
+        self.extent = (min(box[0] for _, box in self.outline), max(box[2] for _, box in self.outline))
+        self.pads = {net: self.place(box) for net, box in self.pad_boxes.items()}
+        self.joins = {}
+        for net, (local_x, bottom, top, layer) in self.join_spans.items():
+            self.joins[net] = (self.x + self.sign * local_x, bottom, top, layer)
+        self.columns = {key: self.place(box) for key, box in self.column_boxes.items()}
+
+    def place(self, box):
+        x1, y1, x2, y2 = box
+        x1, x2 = sorted((self.x + self.sign * x1, self.x + self.sign * x2))
+        return (x1, y1, x2, y2)
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.local.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def side(self, net):
+        for index, x in ((0, -self.offset), (1, self.offset)):
+            if net in (self.n_sides[index], self.p_sides[index]):
+                return self.x + self.sign * x
+        raise KeyError(f"no diffusion of {self.nmos.name}/{self.pmos.name} on {net}")
+
+    def least_centre(self, after):
+        """Least gate x that keeps every layer of this column clear of the column to its left."""
+        least = -10**9
+        for layer, box in self.local:
+            x1 = min(self.sign * box[0], self.sign * box[2])
+            for other, placed in after.outline:
+                space = SPACING.get((other, layer))
+                if space is None or placed[1] - box[3] >= space or box[1] - placed[3] >= space:
+                    continue
+                least = max(least, placed[2] + space - x1)
+        return least
+
+    def diffusion(self):
+        """Activ, contacts and column Metal1 of both fingers."""
+        self.column_boxes = {}
+        self.metal = {}
+        shortest = -(-RULES["M1.d"] // CONT // 5) * 5
+        for kind, (bottom, top), sides in (("nmos", self.n_span, self.n_sides), ("pmos", self.p_span, self.p_sides)):
+            self.add("Activ", -self.half, bottom, self.half, top)
+            count = diffusion_contacts(top - bottom)
+            span = count * CONT_PITCH - RULES["Cnt.b"]
+            inset = (top - bottom - span) // 10 * 5
+            first = bottom + inset if kind == "nmos" else top - inset - span
+            low, high = first - RULES["M1.c1"], first + span + RULES["M1.c1"]
+
+            # Lengthen short columns away from the gap, for M1.d
+            if high - low < shortest:
+                if kind == "nmos":
+                    low = high - shortest
+                else:
+                    high = low + shortest
+            self.metal[kind] = (low, high)
+            for index, x in ((0, -self.offset), (1, self.offset)):
+                for number in range(count):
+                    y = first + CONT // 2 + number * CONT_PITCH
+                    self.add("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+                box = (x - CONT // 2, low, x + CONT // 2, high)
+                self.add("Metal1", *box)
+                self.column_boxes[(kind, sides[index])] = box
+
+    def shared_gate(self, joined, height):
+        """One gate line through both fingers, its pad on the side that is not joined."""
+        nmos, pmos = self.nmos, self.pmos
+        if len(joined) == 2:
+            raise ValueError(f"{nmos.name} and {pmos.name} share a gate and both diffusion nets")
+        length = self.length
+        n_bottom, n_top = self.n_span
+        p_bottom, p_top = self.p_span
+        self.add("GatPoly", -length // 2, n_bottom - RULES["Gat.c"], length // 2, p_top + RULES["Gat.c"])
+
+        # Find the pad height between the column metals and the Activ
+        lowest = max(self.metal["nmos"][1] + RULES["M1.b"] + RULES["M1.c1"], n_top + RULES["Cnt.e"])
+        highest = min(self.metal["pmos"][0] - RULES["M1.b"] - RULES["M1.c1"] - CONT, p_bottom - RULES["Cnt.e"] - CONT)
+        if lowest > highest:
+            raise ValueError(f"{nmos.name}/{pmos.name}: the fingers leave no room for a gate pad between the bands")
+        y = {"low": lowest, "high": highest, "middle": (lowest + highest) // 10 * 5}[height]
+
+        # Draw the pad beside the gate line, contacts inside its outer edge (Cnt.d)
+        count = gate_contacts(length)
+        span = count * CONT_PITCH - RULES["Cnt.b"]
+        edge = length // 2 - RULES["Cnt.d"]
+        side = 1 if joined == [0] else -1
+        inner, outer = -side * edge, -side * edge + side * span
+        x1, x2 = min(inner, outer), max(inner, outer)
+        for number in range(count):
+            x = x1 + CONT // 2 + number * CONT_PITCH
+            self.add("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+        self.add("GatPoly", x1 - RULES["Cnt.d"], y - RULES["Cnt.d"], x2 + RULES["Cnt.d"], y + CONT + RULES["Cnt.d"])
+        box = (x1, y - RULES["M1.c1"], x2, y + CONT + RULES["M1.c1"])
+        self.add("Metal1", *box)
+        self.pad_boxes = {nmos.nets["g"]: box}
+
+        # Join the other side on Metal1 through the gap
+        self.join_spans = {}
+        for index in joined:
+            x = (2 * index - 1) * self.offset
+            self.add("Metal1", x - CONT // 2, self.metal["nmos"][0], x + CONT // 2, self.metal["pmos"][1])
+            self.join_spans[self.n_sides[index]] = (x, self.metal["nmos"][0], self.metal["pmos"][1], "Metal1")
+
+    def separate_gates(self, joined):
+        """Two gate lines, each with its own pad: the NMOS pad low and right, the PMOS pad high and left."""
+        nmos, pmos = self.nmos, self.pmos
+        length = self.length
+        n_bottom, n_top = self.n_span
+        p_bottom, p_top = self.p_span
+        count = gate_contacts(length)
+        span = count * CONT_PITCH - RULES["Cnt.b"]
+
+        # Keep the pads Gat.b apart and a rail strip at their outer ends clear of the via pads on the columns
+        inner = max(RULES["Gat.b"] // 2 + RULES["Cnt.d"],
+                    self.offset + VIA_PAD_WIDE // 2 + RULES["M1.b"] + CONT - RULES["M1.c1"] - span)
+        outer = inner + span + RULES["M1.c1"]
+
+        # Set the pad heights; the pads overlap each other's gate stubs, so they sit Gat.a + Gat.b apart
+        n_y = max(self.metal["nmos"][1] + RULES["M1.b"], n_top + RULES["Cnt.e"])
+        p_y = min(self.metal["pmos"][0] - RULES["M1.b"] - CONT, p_bottom - RULES["Cnt.e"] - CONT)
+        if p_y - n_y < RULES["Gat.a"] + RULES["Gat.b"]:
+            short = RULES["Gat.a"] + RULES["Gat.b"] - (p_y - n_y)
+            raise ValueError(f"{nmos.name}/{pmos.name}: fingers of {nmos.w / 1000:.3f} and {pmos.w / 1000:.3f} um leave "
+                             f"no room for two gate pads between the bands; together they must be "
+                             f"{short / 1000:.3f} um narrower")
+
+        self.pad_boxes = {}
+        stub = RULES["Gat.a"]
+        top = RULES["Cnt.d"] + CONT + RULES["Cnt.d"]
+        for device, side, y in ((nmos, 1, n_y), (pmos, -1, p_y)):
+            x1, x2 = sorted((side * inner, side * (inner + span)))
+            for number in range(count):
+                x = x1 + CONT // 2 + number * CONT_PITCH
+                self.add("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+            pad_bottom = y - RULES["Cnt.d"]
+            self.add("GatPoly", x1 - RULES["Cnt.d"], pad_bottom, x2 + RULES["Cnt.d"], pad_bottom + top)
+            box = (min(side * (inner - RULES["M1.c1"]), side * outer), y,
+                   max(side * (inner - RULES["M1.c1"]), side * outer), y + CONT)
+            self.add("Metal1", *box)
+            self.pad_boxes[device.nets["g"]] = box
+
+            # Run the gate line to the pad on a stub Gat.a high, at the pad's edge away from the other gate
+            if device is nmos:
+                self.add("GatPoly", -length // 2, pad_bottom, side * (inner - RULES["Cnt.d"]), pad_bottom + stub)
+                self.add("GatPoly", -length // 2, n_bottom - RULES["Gat.c"], length // 2, pad_bottom + stub)
+            else:
+                self.add("GatPoly", length // 2, pad_bottom + top - stub, side * (inner - RULES["Cnt.d"]),
+                         pad_bottom + top)
+                self.add("GatPoly", -length // 2, pad_bottom + top - stub, length // 2, p_top + RULES["Gat.c"])
+
+            # Tie a gate on a rail with a strip from the pad's outer end
+            net = device.nets["g"]
+            if net in RAILS:
+                end = 0 if net == "VSS" else self.frame.height
+                self.add("Metal1", side * (outer - CONT), y, side * outer, end)
+
+        # Join equal sides on Metal2, the vias at the inner ends of the column metals
+        self.join_spans = {}
+        n_via = self.metal["nmos"][1] - VIA_PAD_LONG // 2
+        p_via = self.metal["pmos"][0] + VIA_PAD_LONG // 2
+        reach = VIA // 2 + RULES["M2.c1"]
+        for index in joined:
+            x = (2 * index - 1) * self.offset
+            for y in (n_via, p_via):
+                self.add("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+                self.add("Metal1", x - VIA_PAD_WIDE // 2, y - VIA_PAD_LONG // 2, x + VIA_PAD_WIDE // 2,
+                         y + VIA_PAD_LONG // 2)
+            self.add("Metal2", x - TRACK // 2, n_via - reach, x + TRACK // 2, p_via + reach)
+            self.join_spans[self.n_sides[index]] = (x, n_via - reach, p_via + reach, "Metal2")
+
+    def rails(self):
+        """Column Metal1 from VSS on an NMOS side and VDD on a PMOS side to its rail."""
+        for index, x in ((0, -self.offset), (1, self.offset)):
+            if self.n_sides[index] == "VSS":
+                self.add("Metal1", x - CONT // 2, 0, x + CONT // 2, self.metal["nmos"][1])
+            if self.p_sides[index] == "VDD":
+                self.add("Metal1", x - CONT // 2, self.metal["pmos"][0], x + CONT // 2, self.frame.height)
