@@ -3,10 +3,10 @@
 from pathlib import Path
 
 from .. import kit
-from . import bias, cmlbuf, netlist
+from . import bias, c2d, cmlbuf, netlist
 from .draw import kit_frame
 
-GENERATORS = {module.CELL: module for module in (bias, cmlbuf)}
+GENERATORS = {module.CELL: module for module in (bias, cmlbuf, c2d)}
 
 
 class LayoutError(kit.KitError):
