@@ -317,3 +317,70 @@ def test_cmos_column_too_wide_for_two_pads_fails():
     with pytest.raises(ValueError, match="XN2/XP2.*no room for two gate pads"):
         CmosColumn(canvas, kit_frame(), column_device("XN2", "nmos", "Y", "VDD", "Z", 960),
                    column_device("XP2", "pmos", "Y", "VSS", "Z", 1240))
+
+
+@pytest.fixture(scope="module")
+def converter(tmp_path_factory):
+    gds, lef = build("plk_c2d_1", tmp_path_factory.mktemp("c2d"))
+    return gds
+
+
+def test_converter_frame(converter):
+    print("checking the row frame of plk_c2d_1", flush=True)
+    assert layout.GENERATORS["plk_c2d_1"].FRAME == "full"
+    assert frame.check(converter, "plk_c2d_1", "full") == []
+
+
+def test_converter_contacts(converter):
+    print("counting contacts of plk_c2d_1", flush=True)
+    assert contacts.check(converter, "plk_c2d_1") == []
+
+
+def test_converter_width(converter):
+    ly = db.Layout()
+    ly.read(str(converter))
+    box = db.Region(ly.cell("plk_c2d_1").begin_shapes_rec(ly.layer(189, 4))).bbox()
+    print(f"width {box.width()} nm, {box.width() // SITE} sites", flush=True)
+    assert box.width() == 23040
+
+
+def test_converter_pins_on_grid(converter):
+    found = pins(converter, "plk_c2d_1")
+    assert set(found) == {"A", "X", "X_N", "VBN", "VDD", "VSS"}
+    for name in ("A", "X", "X_N", "VBN"):
+        for box in found[name]:
+            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
+            assert box.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
+    assert all(box.height() > box.width() for box in found["VBN"])
+
+
+def test_converter_fingers_equal_the_schematic(converter):
+    rows = layout.generate("plk_c2d_1", CASES / "plk_c2d_1.spice")[2]
+    ports, devices = netlist.read(CASES / "plk_c2d_1.spice", "plk_c2d_1")
+    drawn = {name: len(placed.units) * 2 if hasattr(placed, "units") else 2 for name, placed in rows.items()}
+    print(drawn, flush=True)
+    for name, count in drawn.items():
+        assert count == sum(devices[part].ng for part in name.split("/")), name
+    assert set(part for name in drawn for part in name.split("/")) == {name for name in devices if name[1] != "R"}
+
+    # Expect the pair's four fingers and the tail's 22 with two contacts a side, and each CMOS gate with its own
+    found = contacts.fingers(converter, "plk_c2d_1")
+    print(f"{len(found)} fingers", flush=True)
+    assert len(found) == 4 + 22 + 8
+    assert all(finger.counts["left"] == finger.counts["right"] == diffusion_contacts(finger.width) for finger in found)
+    single = [finger for finger in found if finger.expected["gate"] == gate_contacts(130)]
+    assert len(single) == 2
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("XP1 ab A VDD VDD sg13_lv_pmos w=1.12u", "XP1 ab A VDD VDD sg13_lv_pmos w=1.3u",
+     "XP1: a finger of 1.300 um does not fit the PMOS band"),
+    ("XN3 A VDD ad VSS sg13_lv_nmos w=0.74u", "XN3 A VDD ad VSS sg13_lv_nmos w=0.96u", "XN3/XP3: .* no room for two"),
+    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("XM2 X gate_n src VSS sg13_lv_nmos w=1.8u", "XM2 X gate_n src VSS sg13_lv_nmos w=2.0u", "XM1 and XM2 must be equal"),
+])
+def test_converter_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, words):
+    path = edited(tmp_path, "plk_c2d_1", old, new)
+    with pytest.raises(layout.LayoutError, match=words) as error:
+        layout.build("plk_c2d_1", path, tmp_path)
+    print(error.value, flush=True)
