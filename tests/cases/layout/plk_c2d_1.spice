@@ -1,5 +1,6 @@
-** Test netlist of plk_c2d_1 for tests/test_benches.py, netlisted from cells/plk_c2d_1
+** Test netlist of plk_c2d_1 for the layout and bench tests, as plisk build netlists cells/plk_c2d_1/plk_c2d_1.sch
 .subckt plk_c2d_1 A X X_N VBN VDD VSS
+*.PININFO VDD:B VSS:B A:I VBN:I X:O X_N:O
 XN1 ab A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XP1 ab A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XN3 A VDD ad VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
