@@ -36,18 +36,18 @@ let rough = (peak + trough)/2
 meas tran rise when v(n10)=$&rough rise=1 td=5n
 meas tran fall when v(n10)=$&rough fall=1 td=$&rise
 
-* Take the swing from the settled levels at the end of the bits before them
+* Take the settled levels at the end of the bits before them
 let high_from = fall - 150p
 let high_to = fall - 50p
 let low_from = rise - 150p
 let low_to = rise - 50p
 meas tran high avg v(n10) from=$&high_from to=$&high_to
 meas tran low avg v(n10) from=$&low_from to=$&low_to
-let swing_mv = (high - low)*1000
-echo "swing_mv = $&swing_mv"
+let settled_mv = (high - low)*1000
+echo "settled_mv = $&settled_mv"
 
-* Report the peak to peak over the same period as well
-let peak_mv = (peak - trough)*1000
-echo "peak_mv = $&peak_mv"
+* Report the peak to peak over the same period, as the chain row reads it
+let swing_mv = (peak - trough)*1000
+echo "swing_mv = $&swing_mv"
 .endc
 .end

@@ -28,15 +28,15 @@ let half = v(VDD)[0]/2
 meas tran x_high avg v(X) from=3.8n to=3.95n
 meas tran x_low avg v(X) from=4.8n to=4.95n
 let x_middle = (x_high + x_low)/2
-let swing_mv = (x_high - x_low)*1000
-echo "swing_mv = $&swing_mv"
+let settled_mv = (x_high - x_low)*1000
+echo "settled_mv = $&settled_mv"
 
-* Read the peak to peak over the last whole period as well
+* Report the peak to peak over the last whole period, as the swing rows read it
 * The gates swing rail to rail, so each edge kicks X past its settled levels through the pair.
 meas tran peak max v(X) from=4n to=6n
 meas tran trough min v(X) from=4n to=6n
-let peak_mv = (peak - trough)*1000
-echo "peak_mv = $&peak_mv"
+let swing_mv = (peak - trough)*1000
+echo "swing_mv = $&swing_mv"
 
 * Time both edges from the middle of A to the middle of X. A rises at 3 ns and 5 ns and falls at
 * 4 ns, so each edge is searched from 0.1 ns before it.

@@ -75,18 +75,18 @@ let sw_rough = (sw_peak + sw_trough)/2
 meas tran sw_fall when v(sw)=$&sw_rough fall=1 td=1.5n
 meas tran sw_rise when v(sw)=$&sw_rough rise=1 td=$&sw_fall
 
-* Take the swing from the settled levels at the end of the bits before them
+* Take the settled levels at the end of the bits before them
 let high_from = sw_fall - 150p
 let high_to = sw_fall - 50p
 let low_from = sw_rise - 150p
 let low_to = sw_rise - 50p
 meas tran sw_high avg v(sw) from=$&high_from to=$&high_to
 meas tran sw_low avg v(sw) from=$&low_from to=$&low_to
-let swing_mv = (sw_high - sw_low)*1000
-echo "swing_mv = $&swing_mv"
+let settled_mv = (sw_high - sw_low)*1000
+echo "settled_mv = $&settled_mv"
 
-* Report the peak to peak over the same period as well
-let peak_mv = (sw_peak - sw_trough)*1000
-echo "peak_mv = $&peak_mv"
+* Report the peak to peak over the same period, as the swing row reads it
+let swing_mv = (sw_peak - sw_trough)*1000
+echo "swing_mv = $&swing_mv"
 .endc
 .end

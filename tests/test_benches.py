@@ -209,10 +209,14 @@ def test_delay_takes_the_slower_edge(tmp_path, t_rise, t_fall):
 def test_buffer_that_never_toggles_reports_no_delay(tmp_path):
     found, output = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_stuck.sp", *SOURCES],
                         replica_ua=200, tail_ua=200, load=2000)
-    for name in ("delay_rise_ps", "delay_fall_ps", "delay_ps", "swing_mv"):
+    for name in ("delay_rise_ps", "delay_fall_ps", "delay_ps", "settled_mv"):
         assert name not in found
         assert f"{name} = " in output
     assert found["tail_ua"] == pytest.approx(200, rel=1e-4)
+
+    # A stuck output still has a peak to peak, and it fails the swing row
+    assert found["swing_mv"] < 1
+    assert found["swing_mv"] < limit("plk_cmlbuf_1_swing", "min")
 
 
 @pytest.mark.parametrize("bench", ["plk_cmlbuf_1", "plk_cmlbuf_1_rate", "plk_cmlbuf_1_load"])
@@ -309,7 +313,7 @@ def test_buffer_swing_matches_tail_times_load(tmp_path):
     found, _ = run("plk_cmlbuf_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", *SOURCES],
                    replica_ua=200, tail_ua=200, load=1800, cap="20f")
     assert found["swing_mv"] == pytest.approx(360, rel=0.002)
-    assert found["peak_mv"] == pytest.approx(360, rel=0.002)
+    assert found["settled_mv"] == pytest.approx(360, rel=0.002)
 
 
 # Converter from CMOS
@@ -325,6 +329,16 @@ def test_converter_matches_hand_values(tmp_path):
     hand = math.log(2) * load * cap * 1e12
     assert found["delay_rise_ps"] == pytest.approx(hand, rel=0.01)
     assert found["delay_fall_ps"] == pytest.approx(hand, rel=0.01)
+
+
+def test_converter_swing_is_peak_to_peak(tmp_path):
+    # Each edge of A kicks X by VDD C_kick / (C_kick + C) against its own move, past both settled levels
+    tail_ua, load, cap, kick = 200, 1800, 50e-15, 5e-15
+    found, _ = run("plk_c2d_1", tmp_path, ["bias_fixed.sp", "cmlbuf_rc.sp", "kitbuf_follow.sp", "c2d_kick.sp"],
+                   replica_ua=200, tail_ua=tail_ua, load=load, cap=cap, kick=kick)
+    settled = tail_ua * 1e-6 * load * 1e3
+    assert found["settled_mv"] == pytest.approx(settled, rel=0.002)
+    assert found["swing_mv"] == pytest.approx(settled + 2 * 1200 * kick / (kick + cap), rel=0.03)
 
 
 # Chain from plk_c2d_1
