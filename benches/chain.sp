@@ -27,7 +27,8 @@ xload1 n10 n10_n o1 o1_n VBN VDD 0 plk_cmlbuf_1
 xload2 n10 n10_n o2 o2_n VBN VDD 0 plk_cmlbuf_1
 
 .control
-tran 5p 7n
+* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+tran 5p 7.25n
 
 * Find an edge of the tenth output in each direction from the middle of its extremes
 meas tran peak max v(n10) from=5n to=7n

@@ -21,7 +21,8 @@ op
 let tail_ua = i(Vtail)*1e6
 echo "tail_ua = $&tail_ua"
 
-tran 2p 6n
+* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+tran 2p 5.5n
 let half = v(VDD)[0]/2
 
 * Take the settled levels at the end of a high and a low bit
@@ -33,8 +34,8 @@ echo "settled_mv = $&settled_mv"
 
 * Report the peak to peak over the last whole period, as the swing rows read it
 * The gates swing rail to rail, so each edge kicks X past its settled levels through the pair.
-meas tran peak max v(X) from=4n to=6n
-meas tran trough min v(X) from=4n to=6n
+meas tran peak max v(X) from=3.5n to=5.5n
+meas tran trough min v(X) from=3.5n to=5.5n
 let swing_mv = (peak - trough)*1000
 echo "swing_mv = $&swing_mv"
 

@@ -45,7 +45,8 @@ op
 let tail_ua = i(Vtail)*1e6
 echo "tail_ua = $&tail_ua"
 
-tran 2p 4n
+* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+tran 2p 4.25n
 
 * Take the settled levels at the end of a high and a low bit
 meas tran a_high avg v(A) from=2.3n to=2.45n

@@ -53,7 +53,8 @@ echo "fo2_static_a1_na = $&fo2_static_a1_na"
 
 * Run the pattern
 alter Vin dc = 0
-tran 1p 8n
+* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+tran 1p 8.25n
 let half = v(VDD)[0]/2
 
 * Time the third rising and falling edge at 50% of VDD
