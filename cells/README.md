@@ -51,6 +51,48 @@ Each mirrored tail unit shares one poly bridge with the lower unit under it, so 
 
 These figures come from `plisk build plk_cmlbuf_1` and the LEF that it writes.
 
+## plk_c2d_1
+
+The CMOS to CML converter drives a resistively loaded pair (XM1, XM2) from a CMOS input. The inverter XN1/XP1 makes the complement of A, and XN2/XP2 inverts it again into `gate`, which drives XM1. The always-on pass gate XN3/XP3 takes A to XN4/XP4, which makes `gate_n` for XM2. The pass gate stands for the first inverter's delay, so the two gates switch together and the pair never sees both gates low at once. All four are kit-sized (the width of `sg13g2_inv_1`). X follows A.
+
+The pair's gates swing rail to rail, so it steers the whole tail with narrow devices. Its source then sits about as low as the replica's tail drain (`rt` in plk_bias_1), so the cell needs no series device. At its operating point the tail drain is 0.282 V at typ and 0.178 V at slow, against 0.264 V and 0.175 V in the replica (ngspice operating point on the schematic, A high). A series device would pull the tail drain below the replica's and cut the tail current at slow.
+
+| Port | Direction | Function |
+|---|---|---|
+| A | in | CMOS input |
+| X, X_N | out | CML output pair |
+| VBN | in | tail bias from plk_bias_1 |
+| VDD, VSS | supply | |
+
+| Instance | Device | Terminals | w (um) | l (um) | ng | Finger (um) |
+|---|---|---|---|---|---|---|
+| XN1, XP1 | sg13_lv_nmos, sg13_lv_pmos | inverter from A to ab | 0.74, 1.12 | 0.13 | 1 | 0.74, 1.12 |
+| XN3, XP3 | sg13_lv_nmos, sg13_lv_pmos | pass gate from A to ad, gates on VDD and VSS | 0.74, 1.12 | 0.13 | 1 | 0.74, 1.12 |
+| XN2, XP2 | sg13_lv_nmos, sg13_lv_pmos | inverter from ab to gate | 0.74, 1.12 | 0.13 | 1 | 0.74, 1.12 |
+| XN4, XP4 | sg13_lv_nmos, sg13_lv_pmos | inverter from ad to gate_n | 0.74, 1.12 | 0.13 | 1 | 0.74, 1.12 |
+| XR1 | rppd | VDD, X, body VSS | 0.5 | 3.0 | | |
+| XR2 | rppd | VDD, X_N, body VSS | 0.5 | 3.0 | | |
+| XM1 | sg13_lv_nmos | X_N, gate, src | 1.8 | 0.13 | 2 | 0.9 |
+| XM2 | sg13_lv_nmos | X, gate_n, src | 1.8 | 0.13 | 2 | 0.9 |
+| XM4 | sg13_lv_nmos | src, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
+
+Every device has m = 1. The name XM3 is not used, so that the pair and the tail keep the names they have in the buffer.
+
+The pair was sized on the schematic at typ and slow with X loaded by two buffer inputs. A wider pair couples more of the rail-to-rail gate edge into X, past both settled levels. In the sizing trials, which still held a 4.8 um series device, a 4.4 um pair gave 472 mV peak to peak at typ, past the 450 mV row, and a 1.8 um pair 424 mV. Without the series device the 1.8 um pair gives 435 mV peak to peak and 374 mV settled (`plk_c2d_1` bench on the schematic), so each edge kicks X about 30 mV past its settled level.
+
+### Layout
+
+The converter holds PMOS devices, so it is drawn on the full frame, 23.04 by 3.78 um (48 sites, 87.09 um2). The CMOS devices stand in four columns at the left, each an NMOS finger under a PMOS finger (`CmosColumn` in `plisk/layout/draw.py`). From the left they are the inverter to `gate_n`, the pass gate, the inverter from A and the inverter to `gate`. Then come the X_N pin, the pair as one merged device of four 0.9 um fingers on one source, the tail of 22 fingers, which shares the pair's last source column, and the X pin. The loads lie in the NWell band, XR2 over the CMOS columns and the pair and XR1 over the right end of the tail.
+
+| Pin | Layer | x (um) | y (um) |
+|---|---|---|---|
+| A | Metal1 | 3.36 | 1.83 to 2.09 |
+| X_N | Metal1 | 4.80 | 0.50 to 2.75 |
+| VBN | Metal2 | 14.88 | 1.815 to 3.23 |
+| X | Metal1 | 22.56 | 0.91 to 2.75 |
+
+These figures come from `plisk build plk_c2d_1` and the LEF that it writes.
+
 ## plk_bias_1
 
 The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.87 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
