@@ -1,5 +1,6 @@
 """Drawing on the row frame"""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -52,6 +53,23 @@ class Canvas:
         """Horizontal Metal2 between two via centres, with the endcap past each."""
         reach = VIA // 2 + RULES["M2.c1"]
         self.box("Metal2", min(x1, x2) - reach, y - TRACK // 2, max(x1, x2) + reach, y + TRACK // 2)
+
+    def wire(self, *points):
+        """Metal2 through via centres (x, y) in turn, each leg horizontal or vertical, square at every bend."""
+        reach = VIA // 2 + RULES["M2.c1"]
+        half = TRACK // 2
+        last = len(points) - 2
+        for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+            start = reach if index == 0 else half
+            end = reach if index == last else half
+            if y1 == y2:
+                sign = 1 if x2 >= x1 else -1
+                self.box("Metal2", x1 - sign * start, y1 - half, x2 + sign * end, y1 + half)
+            elif x1 == x2:
+                sign = 1 if y2 >= y1 else -1
+                self.box("Metal2", x1 - half, y1 - sign * start, x1 + half, y2 + sign * end)
+            else:
+                raise ValueError(f"Metal2 from ({x1}, {y1}) to ({x2}, {y2}) is neither horizontal nor vertical")
 
     def pin(self, net, layer, x1, y1, x2, y2):
         self.box(layer, x1, y1, x2, y2)
@@ -164,18 +182,24 @@ class FingerRow:
     For an NMOS row the Activ starts at `base` and the gates are joined above it. A PMOS row is the mirror image,
     with the Activ ending at `base` and the gates joined below it. A mirrored NMOS row drawn with bridges=False
     stands on the bridges of the row below it, unit over unit, so that each bridge joins four gates.
+    With tall=True the column Metal1 runs past the Activ far enough to hold both Metal2 tracks on a finger
+    narrower than two_tracks(), and the bridges move up with it.
     """
 
     TRACKS = (165, 575)
+
+    # Bridge poly keeps this far inside the Activ at either end of a row, whatever the gate length
+    BRIDGE_INSET = RULES["Cnt.c"] + CONT + RULES["Cnt.f"]
 
     @classmethod
     def two_tracks(cls):
         """Narrowest finger that holds both Metal2 tracks over its diffusion."""
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
-    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True):
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tall=False):
         self.canvas = canvas
         self.bridges = bridges
+        self.tall = tall
         self.length = length
         self.finger = finger
         self.units = units
@@ -211,7 +235,10 @@ class FingerRow:
     @property
     def column_end(self):
         """Local y that no column Metal1 passes under a bridge."""
-        return self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
+        end = self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
+        if self.tall:
+            end = max(end, self.TRACKS[1] + VIA_PAD_LONG // 2)
+        return end
 
     @property
     def gate_row(self):
@@ -293,6 +320,59 @@ class FingerRow:
     def track_y(self, number):
         """Absolute y of Metal2 track number beyond the gate row (0 is at the bridges)."""
         return self.y(self.gate_row + number * TRACK_PITCH)
+
+    def bridge_box(self):
+        """Absolute (x1, y1, x2, y2) of the poly of every bridge together."""
+        reach = self.length + RULES["Cnt.f"] + CONT // 2
+        bottom = self.gate_row - CONT // 2 - RULES["Cnt.d"]
+        ys = sorted((self.y(bottom), self.y(bottom + CONT + 2 * RULES["Cnt.d"])))
+        return self.inner(0) - reach, ys[0], self.inner(len(self.units) - 1) + reach, ys[1]
+
+    def column_box(self, column):
+        """Absolute (x1, y1, x2, y2) of the Metal1 of one contact column as drawn by draw()."""
+        ys = sorted((self.y(self.column_start), self.y(self.column_end)))
+        return column - CONT // 2, ys[0], column + CONT // 2, ys[1]
+
+
+def distance(first, second):
+    """Least distance between two boxes (x1, y1, x2, y2), 0 where they touch or overlap."""
+    dx = max(first[0] - second[2], second[0] - first[2], 0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0)
+    return math.hypot(dx, dy)
+
+
+def right_of(fixed, moving, space):
+    """Least x shift that puts `moving` at least `space` from `fixed` without passing to its left.
+
+    Both are boxes (x1, y1, x2, y2), `moving` drawn at shift 0. The shift is on the 5 nm grid.
+    """
+    dy = max(fixed[1] - moving[3], moving[1] - fixed[3], 0)
+    if dy >= space:
+        return -math.inf
+    dx = math.ceil(math.sqrt(space * space - dy * dy))
+    return -(-(fixed[2] + dx - moving[0]) // 5) * 5
+
+
+def bridges_clash(first, second):
+    """True where the bridges of two finger rows come nearer than Gat.b."""
+    if not (first.bridges and second.bridges):
+        return False
+    return distance(first.bridge_box(), second.bridge_box()) < RULES["Gat.b"]
+
+
+def grid_pin(canvas, net, x, bottom, turn, top):
+    """Metal1 from a stub at x up to `turn`, across to the nearest site column and up to a pin ending at `top`."""
+    grid = round(x / SITE) * SITE
+    half = CONT // 2
+
+    # Widen a short jog into one box, because offset edges a few nm apart leave a notch under M1.b
+    if abs(grid - x) <= CONT:
+        canvas.box("Metal1", min(x, grid) - half, bottom, max(x, grid) + half, top)
+    else:
+        canvas.box("Metal1", x - half, bottom, x + half, turn + CONT)
+        canvas.box("Metal1", min(x, grid) - half, turn, max(x, grid) + half, turn + CONT)
+    canvas.pin(net, "Metal1", grid - half, turn, grid + half, top)
+    return grid
 
 
 class Resistor:
