@@ -198,23 +198,7 @@ N 400 -250 400 -230 {lab=src}
 C {devices/lab_pin.sym} 400 -230 1 0 {name=l43 sig_type=std_logic lab=src}
 N 400 -280 380 -280 {lab=VSS}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3
-l=0.13u
-w=4.8u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 300 -230 300 -250 {lab=src}
-C {devices/lab_pin.sym} 300 -250 3 1 {name=l45 sig_type=std_logic lab=src}
-N 260 -200 240 -200 {lab=VDD}
-C {devices/lab_pin.sym} 240 -200 0 0 {name=l46 sig_type=std_logic lab=VDD}
-N 300 -170 300 -150 {lab=tail}
-C {devices/lab_pin.sym} 300 -150 1 0 {name=l47 sig_type=std_logic lab=tail}
-N 300 -200 320 -200 {lab=VSS}
-C {devices/lab_pin.sym} 320 -200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -120 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=M4
 l=0.3u
 w=19.8u
 ng=22
@@ -222,11 +206,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 300 -150 300 -170 {lab=tail}
-C {devices/lab_pin.sym} 300 -170 3 1 {name=l49 sig_type=std_logic lab=tail}
-N 260 -120 240 -120 {lab=VBN}
-C {devices/lab_pin.sym} 240 -120 0 0 {name=l50 sig_type=std_logic lab=VBN}
-N 300 -90 300 -70 {lab=VSS}
-C {devices/lab_pin.sym} 300 -70 1 0 {name=l51 sig_type=std_logic lab=VSS}
-N 300 -120 320 -120 {lab=VSS}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l52 sig_type=std_logic lab=VSS}
+N 300 -210 300 -230 {lab=src}
+C {devices/lab_pin.sym} 300 -230 3 1 {name=l45 sig_type=std_logic lab=src}
+N 260 -180 240 -180 {lab=VBN}
+C {devices/lab_pin.sym} 240 -180 0 0 {name=l46 sig_type=std_logic lab=VBN}
+N 300 -150 300 -130 {lab=VSS}
+C {devices/lab_pin.sym} 300 -130 1 0 {name=l47 sig_type=std_logic lab=VSS}
+N 300 -180 320 -180 {lab=VSS}
+C {devices/lab_pin.sym} 320 -180 0 1 {name=l48 sig_type=std_logic lab=VSS}

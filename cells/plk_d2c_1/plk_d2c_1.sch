@@ -45,8 +45,8 @@ N 400 -480 380 -480 {lab=VDD}
 C {devices/lab_pin.sym} 380 -480 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -280 0 0 {name=M1
 l=0.13u
-w=3.6u
-ng=4
+w=7.2u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -61,8 +61,8 @@ N 200 -280 220 -280 {lab=VSS}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -280 0 1 {name=M2
 l=0.13u
-w=3.6u
-ng=4
+w=7.2u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -75,23 +75,7 @@ N 400 -250 400 -230 {lab=src}
 C {devices/lab_pin.sym} 400 -230 1 0 {name=l15 sig_type=std_logic lab=src}
 N 400 -280 380 -280 {lab=VSS}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -200 0 0 {name=M3
-l=0.13u
-w=2.4u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 300 -230 300 -250 {lab=src}
-C {devices/lab_pin.sym} 300 -250 3 1 {name=l17 sig_type=std_logic lab=src}
-N 260 -200 240 -200 {lab=VDD}
-C {devices/lab_pin.sym} 240 -200 0 0 {name=l18 sig_type=std_logic lab=VDD}
-N 300 -170 300 -150 {lab=tail}
-C {devices/lab_pin.sym} 300 -150 1 0 {name=l19 sig_type=std_logic lab=tail}
-N 300 -200 320 -200 {lab=VSS}
-C {devices/lab_pin.sym} 320 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -120 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=M4
 l=0.3u
 w=19.8u
 ng=22
@@ -99,14 +83,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 300 -150 300 -170 {lab=tail}
-C {devices/lab_pin.sym} 300 -170 3 1 {name=l21 sig_type=std_logic lab=tail}
-N 260 -120 240 -120 {lab=VBN}
-C {devices/lab_pin.sym} 240 -120 0 0 {name=l22 sig_type=std_logic lab=VBN}
-N 300 -90 300 -70 {lab=VSS}
-C {devices/lab_pin.sym} 300 -70 1 0 {name=l23 sig_type=std_logic lab=VSS}
-N 300 -120 320 -120 {lab=VSS}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 300 -210 300 -230 {lab=src}
+C {devices/lab_pin.sym} 300 -230 3 1 {name=l17 sig_type=std_logic lab=src}
+N 260 -180 240 -180 {lab=VBN}
+C {devices/lab_pin.sym} 240 -180 0 0 {name=l18 sig_type=std_logic lab=VBN}
+N 300 -150 300 -130 {lab=VSS}
+C {devices/lab_pin.sym} 300 -130 1 0 {name=l19 sig_type=std_logic lab=VSS}
+N 300 -180 320 -180 {lab=VSS}
+C {devices/lab_pin.sym} 320 -180 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -300 0 0 {name=N1
 l=0.13u
 w=0.74u
@@ -116,13 +100,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 580 -330 580 -350 {lab=ob}
-C {devices/lab_pin.sym} 580 -350 3 1 {name=l25 sig_type=std_logic lab=ob}
+C {devices/lab_pin.sym} 580 -350 3 1 {name=l21 sig_type=std_logic lab=ob}
 N 540 -300 520 -300 {lab=o}
-C {devices/lab_pin.sym} 520 -300 0 0 {name=l26 sig_type=std_logic lab=o}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=l22 sig_type=std_logic lab=o}
 N 580 -270 580 -250 {lab=VSS}
-C {devices/lab_pin.sym} 580 -250 1 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 -250 1 0 {name=l23 sig_type=std_logic lab=VSS}
 N 580 -300 600 -300 {lab=VSS}
-C {devices/lab_pin.sym} 600 -300 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 -300 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -380 0 0 {name=P1
 l=0.13u
 w=1.12u
@@ -132,13 +116,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 580 -410 580 -430 {lab=VDD}
-C {devices/lab_pin.sym} 580 -430 3 1 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 -430 3 1 {name=l25 sig_type=std_logic lab=VDD}
 N 540 -380 520 -380 {lab=o}
-C {devices/lab_pin.sym} 520 -380 0 0 {name=l30 sig_type=std_logic lab=o}
+C {devices/lab_pin.sym} 520 -380 0 0 {name=l26 sig_type=std_logic lab=o}
 N 580 -350 580 -330 {lab=ob}
-C {devices/lab_pin.sym} 580 -330 1 0 {name=l31 sig_type=std_logic lab=ob}
+C {devices/lab_pin.sym} 580 -330 1 0 {name=l27 sig_type=std_logic lab=ob}
 N 580 -380 600 -380 {lab=VDD}
-C {devices/lab_pin.sym} 600 -380 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 -380 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -300 0 0 {name=N2
 l=0.13u
 w=1.48u
@@ -148,13 +132,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 740 -330 740 -350 {lab=X}
-C {devices/lab_pin.sym} 740 -350 3 1 {name=l33 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 740 -350 3 1 {name=l29 sig_type=std_logic lab=X}
 N 700 -300 680 -300 {lab=ob}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=l34 sig_type=std_logic lab=ob}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l30 sig_type=std_logic lab=ob}
 N 740 -270 740 -250 {lab=VSS}
-C {devices/lab_pin.sym} 740 -250 1 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 -250 1 0 {name=l31 sig_type=std_logic lab=VSS}
 N 740 -300 760 -300 {lab=VSS}
-C {devices/lab_pin.sym} 760 -300 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -380 0 0 {name=P2
 l=0.13u
 w=2.24u
@@ -164,10 +148,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 740 -410 740 -430 {lab=VDD}
-C {devices/lab_pin.sym} 740 -430 3 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 -430 3 1 {name=l33 sig_type=std_logic lab=VDD}
 N 700 -380 680 -380 {lab=ob}
-C {devices/lab_pin.sym} 680 -380 0 0 {name=l38 sig_type=std_logic lab=ob}
+C {devices/lab_pin.sym} 680 -380 0 0 {name=l34 sig_type=std_logic lab=ob}
 N 740 -350 740 -330 {lab=X}
-C {devices/lab_pin.sym} 740 -330 1 0 {name=l39 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 740 -330 1 0 {name=l35 sig_type=std_logic lab=X}
 N 740 -380 760 -380 {lab=VDD}
-C {devices/lab_pin.sym} 760 -380 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 -380 0 1 {name=l36 sig_type=std_logic lab=VDD}
