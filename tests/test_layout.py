@@ -317,3 +317,28 @@ def test_cmos_column_too_wide_for_two_pads_fails():
     with pytest.raises(ValueError, match="XN2/XP2.*no room for two gate pads"):
         CmosColumn(canvas, kit_frame(), column_device("XN2", "nmos", "Y", "VDD", "Z", 960),
                    column_device("XP2", "pmos", "Y", "VSS", "Z", 1240))
+
+
+def test_two_finger_column_holds_the_frame_and_contacts(tmp_path):
+    row = kit_frame()
+    canvas = Canvas("plk_columns_2")
+    nmos = column_device("XN2", "nmos", "Y", "A", "VSS", 1480)
+    pmos = column_device("XP2", "pmos", "Y", "A", "VDD", 2240)
+    nmos.ng = pmos.ng = 2
+    column = CmosColumn(canvas, row, nmos, pmos, x=side_margin(row))
+    print(f"two-finger column from {column.left} to {column.right} nm, drain at {column.side('Y')} nm", flush=True)
+    assert column.side("Y") == column.x and column.joins["Y"][3] == "Metal1"
+    assert column.right - column.left == 2 * 510 + 300
+    draw_frame(canvas, row, -(-(column.extent[1] + 200) // SITE) * SITE)
+    gds = tmp_path / "plk_columns_2.gds"
+    canvas.write(gds)
+    assert frame.check(gds, "plk_columns_2", "full") == []
+    assert contacts.check(gds, "plk_columns_2") == []
+
+
+def test_two_finger_column_on_two_drains_fails():
+    nmos = column_device("XN2", "nmos", "Y", "A", "VSS", 1480)
+    pmos = column_device("XP2", "pmos", "Z", "A", "VDD", 2240)
+    nmos.ng = pmos.ng = 2
+    with pytest.raises(ValueError, match="XN2 and XP2: two fingers each are drawn only on one gate and one drain"):
+        CmosColumn(Canvas("plk_columns_2"), kit_frame(), nmos, pmos)

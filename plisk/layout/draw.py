@@ -437,17 +437,26 @@ class CmosColumn:
     between two pads. VSS on an NMOS side, VDD on a PMOS side and a separate gate on VDD or VSS are run to their
     rails. The Activ starts at x, or at the least pitch right of the column `after` if that is further.
 
-    Afterwards side(net) is the x of the diffusion column on a net, pads maps each gate net to its Metal1 box,
-    joins maps each joined net to (x, bottom, top, layer), and columns maps ("nmos" or "pmos", net) to the Metal1
-    box over that diffusion column. Boxes are (x1, y1, x2, y2) in nm.
+    Devices of ng=2 that share their gate and drain nets are drawn as two fingers each on a drain column between
+    two gate lines, the sources outside. The gate lines are joined by a poly bar at the pad's height, and the
+    drain join crosses the bar on Metal1.
+
+    Afterwards side(net) is the x of the (leftmost) diffusion column on a net, pads maps each gate net to its
+    Metal1 box, joins maps each joined net to (x, bottom, top, layer), and columns maps ("nmos" or "pmos", net) to
+    the Metal1 box over that diffusion column. Boxes are (x1, y1, x2, y2) in nm.
     """
 
     def __init__(self, canvas, frame, nmos, pmos, x=0, after=None, mirror=False, pad="middle"):
         for device in (nmos, pmos):
-            if device.ng != 1:
-                raise ValueError(f"{device.name}: ng = {device.ng}, and a CMOS column draws single fingers")
+            if device.ng not in (1, 2):
+                raise ValueError(f"{device.name}: ng = {device.ng}, and a CMOS column draws one or two fingers")
         if nmos.l != pmos.l:
             raise ValueError(f"{nmos.name} and {pmos.name} must have one length to share a column")
+        self.fingers = nmos.ng
+        if pmos.ng != nmos.ng:
+            raise ValueError(f"{nmos.name} and {pmos.name} must have one finger count to share a column")
+        if self.fingers == 2 and (nmos.nets["g"] != pmos.nets["g"] or nmos.nets["d"] != pmos.nets["d"]):
+            raise ValueError(f"{nmos.name} and {pmos.name}: two fingers each are drawn only on one gate and one drain")
         self.canvas = canvas
         self.frame = frame
         self.nmos, self.pmos = nmos, pmos
@@ -455,24 +464,34 @@ class CmosColumn:
         self.sign = -1 if mirror else 1
         self.local = []
         self.offset = self.length // 2 + RULES["Cnt.f"] + CONT // 2
-        self.half = self.offset + CONT // 2 + RULES["Cnt.c"]
+        self.half = self.fingers * self.offset + CONT // 2 + RULES["Cnt.c"]
+
+        # Set the diffusion columns (x, side) and the gate lines; two fingers put the drain side in the middle
+        if self.fingers == 1:
+            self.positions = ((-self.offset, 0), (self.offset, 1))
+            self.gates = (0,)
+        else:
+            self.positions = ((-2 * self.offset, 0), (0, 1), (2 * self.offset, 0))
+            self.gates = (-self.offset, self.offset)
 
         # Check both fingers against their bands
         low, high = nmos_band(frame)
         p_low, p_high = pmos_band(frame)
+        widths = {}
         for device, band, name in ((nmos, high - low, "NMOS"), (pmos, p_high - p_low, "PMOS")):
-            if device.w > band:
-                raise ValueError(f"{device.name}: a finger of {device.w / 1000:.3f} um does not fit the {name} band, "
+            width = widths[name] = round(device.w / device.ng / 5) * 5
+            if width > band:
+                raise ValueError(f"{device.name}: a finger of {width / 1000:.3f} um does not fit the {name} band, "
                                  f"whose largest finger is {band / 1000:.3f} um")
-            if diffusion_contacts(device.w) == 0:
-                raise ValueError(f"{device.name}: a finger of {device.w} nm holds no contact")
-        self.n_span = (low, low + nmos.w)
-        self.p_span = (p_high - pmos.w, p_high)
+            if diffusion_contacts(width) == 0:
+                raise ValueError(f"{device.name}: a finger of {width} nm holds no contact")
+        self.n_span = (low, low + widths["NMOS"])
+        self.p_span = (p_high - widths["PMOS"], p_high)
 
         # Put equal nets on one side; the NMOS source is on the left
         n_sides = (nmos.nets["s"], nmos.nets["d"])
         p_sides = (pmos.nets["s"], pmos.nets["d"])
-        if p_sides[0] == n_sides[1] or p_sides[1] == n_sides[0]:
+        if self.fingers == 1 and (p_sides[0] == n_sides[1] or p_sides[1] == n_sides[0]):
             p_sides = p_sides[::-1]
         self.n_sides, self.p_sides = n_sides, p_sides
         joined = [index for index in (0, 1) if n_sides[index] == p_sides[index]]
@@ -512,7 +531,7 @@ class CmosColumn:
         self.local.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def side(self, net):
-        for index, x in ((0, -self.offset), (1, self.offset)):
+        for x, index in self.positions:
             if net in (self.n_sides[index], self.p_sides[index]):
                 return self.x + self.sign * x
         raise KeyError(f"no diffusion of {self.nmos.name}/{self.pmos.name} on {net}")
@@ -549,7 +568,7 @@ class CmosColumn:
                 else:
                     high = low + shortest
             self.metal[kind] = (low, high)
-            for index, x in ((0, -self.offset), (1, self.offset)):
+            for x, index in self.positions:
                 for number in range(count):
                     y = first + CONT // 2 + number * CONT_PITCH
                     self.add("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
@@ -565,7 +584,9 @@ class CmosColumn:
         length = self.length
         n_bottom, n_top = self.n_span
         p_bottom, p_top = self.p_span
-        self.add("GatPoly", -length // 2, n_bottom - RULES["Gat.c"], length // 2, p_top + RULES["Gat.c"])
+        for gate in self.gates:
+            self.add("GatPoly", gate - length // 2, n_bottom - RULES["Gat.c"], gate + length // 2,
+                     p_top + RULES["Gat.c"])
 
         # Find the pad height between the column metals and the Activ
         lowest = max(self.metal["nmos"][1] + RULES["M1.b"] + RULES["M1.c1"], n_top + RULES["Cnt.e"])
@@ -579,7 +600,8 @@ class CmosColumn:
         span = count * CONT_PITCH - RULES["Cnt.b"]
         edge = length // 2 - RULES["Cnt.d"]
         side = 1 if joined == [0] else -1
-        inner, outer = -side * edge, -side * edge + side * span
+        anchor = self.gates[-1] if side == 1 else self.gates[0]
+        inner, outer = anchor - side * edge, anchor - side * edge + side * span
         x1, x2 = min(inner, outer), max(inner, outer)
         for number in range(count):
             x = x1 + CONT // 2 + number * CONT_PITCH
@@ -588,11 +610,14 @@ class CmosColumn:
         box = (x1, y - RULES["M1.c1"], x2, y + CONT + RULES["M1.c1"])
         self.add("Metal1", *box)
         self.pad_boxes = {nmos.nets["g"]: box}
+        if self.fingers == 2:
+            self.add("GatPoly", self.gates[0] - length // 2, y - RULES["Cnt.d"], self.gates[1] + length // 2,
+                     y + CONT + RULES["Cnt.d"])
 
         # Join the other side on Metal1 through the gap
         self.join_spans = {}
         for index in joined:
-            x = (2 * index - 1) * self.offset
+            x = next(x for x, number in self.positions if number == index)
             self.add("Metal1", x - CONT // 2, self.metal["nmos"][0], x + CONT // 2, self.metal["pmos"][1])
             self.join_spans[self.n_sides[index]] = (x, self.metal["nmos"][0], self.metal["pmos"][1], "Metal1")
 
@@ -665,7 +690,7 @@ class CmosColumn:
 
     def rails(self):
         """Column Metal1 from VSS on an NMOS side and VDD on a PMOS side to its rail."""
-        for index, x in ((0, -self.offset), (1, self.offset)):
+        for x, index in self.positions:
             if self.n_sides[index] == "VSS":
                 self.add("Metal1", x - CONT // 2, 0, x + CONT // 2, self.metal["nmos"][1])
             if self.p_sides[index] == "VDD":
