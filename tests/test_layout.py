@@ -7,7 +7,8 @@ import pytest
 
 from plisk import frame, layout
 from plisk.layout import contacts, netlist
-from plisk.layout.draw import Canvas, CmosColumn, draw_frame, kit_frame, nmos_band, pmos_band, side_margin
+from plisk.layout.draw import (Canvas, CmosColumn, FingerRow, bridges_clash, draw_frame, kit_frame, nmos_band,
+                               pmos_band, side_margin)
 from plisk.layout.netlist import Device
 from plisk.layout.rules import diffusion_contacts, fingers, gate_contacts
 
@@ -342,3 +343,20 @@ def test_two_finger_column_on_two_drains_fails():
     nmos.ng = pmos.ng = 2
     with pytest.raises(ValueError, match="XN2 and XP2: two fingers each are drawn only on one gate and one drain"):
         CmosColumn(Canvas("plk_columns_2"), kit_frame(), nmos, pmos)
+
+
+def test_tight_rows_stack_at_gat_b():
+    # A 0.9 um tail finger under a 1.0 um mirror finger leaves exactly Gat.b between the bridges when both are tight
+    row = kit_frame()
+    low, high = nmos_band(row)
+    p_low, p_high = pmos_band(row)
+    canvas = Canvas("plk_rows_1")
+    lower = FingerRow(canvas, 0, low, 300, 900, [("VBN", "VSS")] * 2, "S", -80, tight=True)
+    upper = FingerRow(canvas, 0, p_high, 130, 1000, [("M", "M")] * 2, "VDD", -80, mirror=True, tight=True)
+    gap = upper.bridge_box()[1] - lower.bridge_box()[3]
+    print(f"bridges {gap} nm apart", flush=True)
+    assert gap == 180 and not bridges_clash(lower, upper)
+    loose = FingerRow(Canvas("plk_rows_1"), 0, p_high, 130, 1000, [("M", "M")] * 2, "VDD", -80, mirror=True)
+    assert bridges_clash(lower, loose)
+    with pytest.raises(ValueError, match="tight row"):
+        lower.column_up(lower.outers()[0], 2000)

@@ -76,6 +76,25 @@ class Canvas:
         self.box(f"{layer}.pin", x1, y1, x2, y2)
         self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
+    def boxes(self, layer):
+        return [(box.left, box.bottom, box.right, box.top)
+                for box in (shape.bbox() for shape in self.cell.shapes(self.index[layer]).each())]
+
+    def clear_x(self, outline):
+        """Least x shift that keeps every (layer, box) of an outline its SPACING from what is drawn already.
+
+        Draw the frame after this, because its ties and rails run across the whole cell.
+        """
+        least = -math.inf
+        drawn = {layer: self.boxes(layer) for layer in {pair[0] for pair in SPACING}}
+        for layer, box in outline:
+            for (other, mine), space in SPACING.items():
+                if mine != layer:
+                    continue
+                for fixed in drawn[other]:
+                    least = max(least, right_of(fixed, box, space))
+        return least
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -187,8 +206,11 @@ class FingerRow:
     For an NMOS row the Activ starts at `base` and the gates are joined above it. A PMOS row is the mirror image,
     with the Activ ending at `base` and the gates joined below it. A mirrored NMOS row drawn with bridges=False
     stands on the bridges of the row below it, unit over unit, so that each bridge joins four gates.
-    With tall=True the column Metal1 runs past the Activ far enough to hold both Metal2 tracks on a finger
-    narrower than two_tracks(), and the bridges move up with it.
+    A tight row (tight=True) puts its contacts at the Activ edge away from the bridges, ends the column Metal1 at
+    the last contact and encloses the gate contacts at their ends only (M1.c1 on two opposite sides), so that its
+    bridges sit as near the Activ as Cnt.e allows. A tight NMOS row and a tight mirrored PMOS row can then stand
+    one over the other where the sum of their fingers allows Gat.b between the bridges. Columns of a tight row
+    never rise past its bridges, and only track 0 is sure to fit over its diffusion.
     """
 
     TRACKS = (165, 575)
@@ -201,10 +223,10 @@ class FingerRow:
         """Narrowest finger that holds both Metal2 tracks over its diffusion."""
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
-    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tall=False):
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tight=False):
         self.canvas = canvas
         self.bridges = bridges
-        self.tall = tall
+        self.tight = tight
         self.length = length
         self.finger = finger
         self.units = units
@@ -219,7 +241,7 @@ class FingerRow:
         self.sd_contacts = diffusion_contacts(finger)
         self.gate_contacts = gate_contacts(length)
         span = self.sd_contacts * CONT_PITCH - RULES["Cnt.b"]
-        self.contact_low = (finger - span) // 10 * 5
+        self.contact_low = RULES["Cnt.c"] if tight else (finger - span) // 10 * 5
         self.contact_high = self.contact_low + span
         if self.sd_contacts == 0:
             raise ValueError(f"a finger of {finger} nm holds no contact")
@@ -240,15 +262,24 @@ class FingerRow:
     @property
     def column_end(self):
         """Local y that no column Metal1 passes under a bridge."""
-        end = self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
-        if self.tall:
-            end = max(end, self.TRACKS[1] + VIA_PAD_LONG // 2)
-        return end
+        if self.tight:
+            return self.contact_high + RULES["M1.c1"]
+        return self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
 
     @property
     def gate_row(self):
         """Local y of the gate contacts' centre, with M1.b between the bridge Metal1 and the drain column."""
+        if self.tight:
+            return max(self.finger + RULES["Cnt.e"], self.column_end + RULES["M1.b"]) + CONT // 2
         return self.column_end + RULES["M1.b"] + RULES["M1.c1"] + CONT // 2
+
+    def gate_metal(self, x1, x2):
+        """Metal1 over gate contacts from x1 to x2, with the endcaps above and below, or at the ends if tight."""
+        bottom = self.gate_row - CONT // 2
+        if self.tight:
+            self.box("Metal1", x1 - RULES["M1.c1"], bottom, x2 + RULES["M1.c1"], bottom + CONT)
+        else:
+            self.box("Metal1", x1, bottom - RULES["M1.c1"], x2, bottom + CONT + RULES["M1.c1"])
 
     def draw(self):
         finger, length = self.finger, self.length
@@ -270,8 +301,7 @@ class FingerRow:
             for number in range(self.gate_contacts):
                 x = centre - span // 2 + CONT // 2 + number * CONT_PITCH
                 self.canvas.contact(x, self.y(self.gate_row))
-            self.box("Metal1", centre - span // 2, contact_bottom - RULES["M1.c1"],
-                     centre + span // 2, contact_bottom + CONT + RULES["M1.c1"])
+            self.gate_metal(centre - span // 2, centre + span // 2)
 
         # Draw source and drain contacts
         for column in self.columns:
@@ -297,6 +327,8 @@ class FingerRow:
 
     def column_up(self, column, y):
         """Metal1 from a column past the gate row to a via at absolute y."""
+        if self.tight:
+            raise ValueError("a column of a tight row cannot rise past its bridges")
         self.canvas.box("Metal1", column - CONT // 2, self.y(self.contact_low), column + CONT // 2, y)
         self.canvas.via(column, y)
 
@@ -317,10 +349,8 @@ class FingerRow:
 
     def strap(self):
         """Metal1 along the gate row joining every bridge."""
-        low = self.gate_row - CONT // 2 - RULES["M1.c1"]
         span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
-        self.box("Metal1", self.inner(0) - span // 2, low, self.inner(len(self.units) - 1) + span // 2,
-                 low + CONT + 2 * RULES["M1.c1"])
+        self.gate_metal(self.inner(0) - span // 2, self.inner(len(self.units) - 1) + span // 2)
 
     def track_y(self, number):
         """Absolute y of Metal2 track number beyond the gate row (0 is at the bridges)."""
