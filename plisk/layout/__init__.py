@@ -3,10 +3,10 @@
 from pathlib import Path
 
 from .. import kit
-from . import bias, cmlbuf, netlist
+from . import bias, cmlbuf, d2c, netlist
 from .draw import kit_frame
 
-GENERATORS = {module.CELL: module for module in (bias, cmlbuf)}
+GENERATORS = {module.CELL: module for module in (bias, cmlbuf, d2c)}
 
 
 class LayoutError(kit.KitError):
