@@ -100,8 +100,12 @@ def draw(devices, frame):
     x = x_first - half - RULES["M1.b"] - strap_end
     mirror = FingerRow(canvas, x, p_high, loads[0].l, load_finger, load_units, n["vdd"], p_floor, mirror=True,
                        tight=True)
-    for below in (tail_row, row):
-        expect(not bridges_clash(mirror, below), "the mirror's gate bridges reach the NMOS bridges below")
+    gap = mirror.bridge_box()[1] - tail_row.bridge_box()[3]
+    if gap < RULES["Gat.b"]:
+        largest = (load_finger - RULES["Gat.b"] + gap) // 5 * 5
+        raise ValueError(f"{loads[0].name}, {loads[1].name}: fingers of {load_finger / 1000:.3f} um reach the tail's "
+                         f"gate bridges below; the largest mirror finger over them is {largest / 1000:.3f} um")
+    expect(not bridges_clash(mirror, row), "the mirror's gate bridges reach the pair's bridges")
     expect(mirror.left >= tail_row.left, "the mirror reaches past the tail")
 
     # Tie the tail's units to VSS and join the pair's source over the tail and across to the pair
