@@ -1,5 +1,6 @@
 """Layout generator tests"""
 
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -360,3 +361,70 @@ def test_tight_rows_stack_at_gat_b():
     assert bridges_clash(lower, loose)
     with pytest.raises(ValueError, match="tight row"):
         lower.column_up(lower.outers()[0], 2000)
+
+
+@pytest.fixture(scope="module")
+def d2c(tmp_path_factory):
+    gds, lef = build("plk_d2c_1", tmp_path_factory.mktemp("d2c"))
+    return gds
+
+
+def test_d2c_frame(d2c):
+    print("checking the row frame of plk_d2c_1", flush=True)
+    assert layout.GENERATORS["plk_d2c_1"].FRAME == "full"
+    assert frame.check(d2c, "plk_d2c_1", "full") == []
+
+
+def test_d2c_width(d2c):
+    ly = db.Layout()
+    ly.read(str(d2c))
+    box = db.Region(ly.cell("plk_d2c_1").begin_shapes_rec(ly.layer(189, 4))).bbox()
+    print(f"width {box.width()} nm", flush=True)
+    assert box.width() == 27360
+
+
+def test_d2c_pins_on_grid(d2c):
+    found = pins(d2c, "plk_d2c_1")
+    assert set(found) == {"A", "A_N", "X", "VBN", "VDD", "VSS"}
+    for name in ("A", "A_N", "X", "VBN"):
+        for box in found[name]:
+            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
+            assert box.center().x % SITE == 0 and box.height() > box.width()
+
+
+def test_d2c_fingers_and_contacts(d2c):
+    found = contacts.fingers(d2c, "plk_d2c_1")
+    sizes = Counter((finger.width, finger.length) for finger in found)
+    print(dict(sizes), flush=True)
+    assert sizes == {(900, 130): 16, (900, 300): 22, (1000, 130): 8, (740, 130): 3, (1120, 130): 3}
+    assert all(finger.counts == finger.expected for finger in found)
+
+
+def test_d2c_fingers_equal_the_schematic():
+    rows = layout.generate("plk_d2c_1", CASES / "plk_d2c_1.spice")[2]
+    ports, devices = netlist.read(CASES / "plk_d2c_1.spice", "plk_d2c_1")
+    for name, placed in rows.items():
+        drawn = 2 * len(placed.units) if isinstance(placed, FingerRow) else 2 * placed.fingers
+        print(f"{name}: {drawn} fingers", flush=True)
+        assert drawn == sum(devices[part].ng for part in name.split("/")), name
+
+
+def test_d2c_mirror_stands_over_the_tail():
+    rows = layout.generate("plk_d2c_1", CASES / "plk_d2c_1.spice")[2]
+    mirror, tail = rows["XM5/XM6"], rows["XM4"]
+    gap = mirror.bridge_box()[1] - tail.bridge_box()[3]
+    print(f"mirror bridges {gap} nm over the tail bridges", flush=True)
+    assert gap == 180 and tail.left < mirror.left < tail.right
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w=4.0u l=0.13u ng=4", "w=4.4u l=0.13u ng=4",
+     "XM5, XM6: fingers of 1.100 um reach the tail's gate bridges below; the largest mirror finger over them is 1.000 um"),
+    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("w=1.48u l=0.13u ng=2", "w=1.48u l=0.13u ng=4", "XN2: ng = 4, and a CMOS column draws one or two fingers"),
+    ("XM6 o m VDD VDD", "XM6 o A VDD VDD", "XM5 and XM6 must be the mirror from m to o"),
+])
+def test_d2c_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, words):
+    path = edited(tmp_path, "plk_d2c_1", old, new)
+    with pytest.raises(layout.LayoutError, match=words):
+        layout.build("plk_d2c_1", path, tmp_path)
