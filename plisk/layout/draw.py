@@ -30,7 +30,7 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((round(x1), round(x2)))
         y1, y2 = sorted((round(y1), round(y2)))
-        self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
+        return self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
 
     def text(self, layer, name, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(round(x), round(y))))
@@ -211,6 +211,8 @@ class FingerRow:
     bridges sit as near the Activ as Cnt.e allows. A tight NMOS row and a tight mirrored PMOS row can then stand
     one over the other where the sum of their fingers allows Gat.b between the bridges. Columns of a tight row
     never rise past its bridges, and only track 0 is sure to fit over its diffusion.
+    A row drawn with joined=row starts on the last column of that row, which must carry its outer net, and leaves
+    that column's contacts and Metal1 to it. Where the two finger widths differ, the Activ steps on that column.
     """
 
     TRACKS = (165, 575)
@@ -223,10 +225,12 @@ class FingerRow:
         """Narrowest finger that holds both Metal2 tracks over its diffusion."""
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
-    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tight=False):
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tight=False,
+                 joined=None):
         self.canvas = canvas
         self.bridges = bridges
         self.tight = tight
+        self.joined = joined
         self.length = length
         self.finger = finger
         self.units = units
@@ -251,7 +255,17 @@ class FingerRow:
         return self.base + self.sign * local
 
     def box(self, layer, x1, local1, x2, local2):
-        self.canvas.box(layer, x1, self.y(local1), x2, self.y(local2))
+        return self.canvas.box(layer, x1, self.y(local1), x2, self.y(local2))
+
+    def step(self):
+        """Activ step on the column shared with the joined row: Act.c from the wider row's gate, Gat.d from the other's."""
+        previous = self.joined
+        column, edge = self.columns[0], CONT // 2 + RULES["Cnt.f"]
+        low, high = (column - edge + RULES["Act.c"], column + edge - RULES["Gat.d"]) if previous.finger > self.finger \
+            else (column - edge + RULES["Gat.d"], column + edge - RULES["Act.c"])
+        if low > high:
+            raise ValueError("the Activ of two joined rows cannot step between their gates")
+        return (low + high) // 10 * 5
 
     @property
     def column_start(self):
@@ -285,8 +299,21 @@ class FingerRow:
         finger, length = self.finger, self.length
         contact_bottom = self.gate_row - CONT // 2
 
-        # Draw diffusion
-        self.box("Activ", self.left, 0, self.right, finger)
+        # Draw diffusion, stepped on a column shared with a row of another finger width
+        if self.joined is not None and (self.joined.columns[-1] != self.columns[0] or self.joined.sign != self.sign
+                                        or self.joined.base != self.base or self.joined.outer != self.outer):
+            raise ValueError("a joined row must start on the last column of the row to its left, on its outer net")
+        if self.joined is None or self.joined.finger == finger:
+            self.activ = self.box("Activ", self.left, 0, self.right, finger)
+        elif self.joined.finger > finger:
+            previous, x = self.joined, self.step()
+            previous.activ.box = db.Box(previous.left, min(previous.y(0), previous.y(previous.finger)),
+                                        x, max(previous.y(0), previous.y(previous.finger)))
+            self.activ = self.box("Activ", self.left, 0, self.right, finger)
+        else:
+            x = self.step()
+            self.box("Activ", self.left, 0, x, self.joined.finger)
+            self.activ = self.box("Activ", x, 0, self.right, finger)
 
         # Draw gates and their bridges
         for column in self.columns[:-1]:
@@ -304,7 +331,7 @@ class FingerRow:
             self.gate_metal(centre - span // 2, centre + span // 2)
 
         # Draw source and drain contacts
-        for column in self.columns:
+        for column in self.columns if self.joined is None else self.columns[1:]:
             for number in range(self.sd_contacts):
                 self.canvas.contact(column, self.y(self.contact_low + CONT // 2 + number * CONT_PITCH))
             self.box("Metal1", column - CONT // 2, self.column_start, column + CONT // 2, self.column_end)

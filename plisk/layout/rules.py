@@ -5,6 +5,7 @@ import math
 # Kit design rules in nm, named as in the SG13G2 layout rules and the kit's KLayout deck (sg13g2_tech_default.json)
 RULES = {
     "Act.b": 210,     # Activ space
+    "Act.c": 230,     # Activ extension past a gate (drain or source)
     "Gat.a": 130,     # GatPoly width
     "Gat.b": 180,     # GatPoly space
     "Gat.c": 180,     # GatPoly endcap over Activ
