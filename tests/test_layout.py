@@ -1,5 +1,6 @@
 """Layout generator tests"""
 
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +8,8 @@ import pytest
 
 from plisk import frame, layout
 from plisk.layout import contacts, netlist
-from plisk.layout.draw import Canvas, CmosColumn, draw_frame, kit_frame, nmos_band, pmos_band, side_margin
+from plisk.layout.draw import (Canvas, CmosColumn, FingerRow, bridges_clash, draw_frame, kit_frame, nmos_band,
+                               pmos_band, side_margin)
 from plisk.layout.netlist import Device
 from plisk.layout.rules import diffusion_contacts, fingers, gate_contacts
 
@@ -126,8 +128,8 @@ def test_buffer_tail_rows_share_their_bridges(buffer):
     ((620, 10000 - 615, 3390), False),
     ((620, 10000 - 620, 3395), False),
 ])
-def test_compact_rowbands_at_the_limit(wells, holds):
-    canvas = Canvas("plk_row1")
+def test_compact_frame_bands_at_the_limit(wells, holds):
+    canvas = Canvas("plk_frame_1")
     if holds:
         draw_frame(canvas, kit_frame(), 10000, wells=wells)
         return
@@ -294,7 +296,7 @@ def column_device(name, kind, drain, gate, source, w):
                   w=w, l=130)
 
 
-def test_cmos_columns_hold_the_rowand_contacts(tmp_path):
+def test_cmos_columns_hold_the_frame_and_contacts(tmp_path):
     row = kit_frame()
     canvas = Canvas("plk_columns_1")
     inverter = CmosColumn(canvas, row, column_device("XN1", "nmos", "Y", "A", "VSS", 740),
@@ -384,3 +386,112 @@ def test_converter_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, 
     with pytest.raises(layout.LayoutError, match=words) as error:
         layout.build("plk_c2d_1", path, tmp_path)
     print(error.value, flush=True)
+
+
+def test_two_finger_column_holds_the_frame_and_contacts(tmp_path):
+    row = kit_frame()
+    canvas = Canvas("plk_columns_2")
+    nmos = column_device("XN2", "nmos", "Y", "A", "VSS", 1480)
+    pmos = column_device("XP2", "pmos", "Y", "A", "VDD", 2240)
+    nmos.ng = pmos.ng = 2
+    column = CmosColumn(canvas, row, nmos, pmos, x=side_margin(row))
+    print(f"two-finger column from {column.left} to {column.right} nm, drain at {column.side('Y')} nm", flush=True)
+    assert column.side("Y") == column.x and column.joins["Y"][3] == "Metal1"
+    assert column.right - column.left == 2 * 510 + 300
+    draw_frame(canvas, row, -(-(column.extent[1] + 200) // SITE) * SITE)
+    gds = tmp_path / "plk_columns_2.gds"
+    canvas.write(gds)
+    assert frame.check(gds, "plk_columns_2", "full") == []
+    assert contacts.check(gds, "plk_columns_2") == []
+
+
+def test_two_finger_column_on_two_drains_fails():
+    nmos = column_device("XN2", "nmos", "Y", "A", "VSS", 1480)
+    pmos = column_device("XP2", "pmos", "Z", "A", "VDD", 2240)
+    nmos.ng = pmos.ng = 2
+    with pytest.raises(ValueError, match="XN2 and XP2: two fingers each are drawn only on one gate and one drain"):
+        CmosColumn(Canvas("plk_columns_2"), kit_frame(), nmos, pmos)
+
+
+def test_tight_rows_stack_at_gat_b():
+    # A 0.9 um tail finger under a 1.0 um mirror finger leaves exactly Gat.b between the bridges when both are tight
+    row = kit_frame()
+    low, high = nmos_band(row)
+    p_low, p_high = pmos_band(row)
+    canvas = Canvas("plk_rows_1")
+    lower = FingerRow(canvas, 0, low, 300, 900, [("VBN", "VSS")] * 2, "S", -80, tight=True)
+    upper = FingerRow(canvas, 0, p_high, 130, 1000, [("M", "M")] * 2, "VDD", -80, mirror=True, tight=True)
+    gap = upper.bridge_box()[1] - lower.bridge_box()[3]
+    print(f"bridges {gap} nm apart", flush=True)
+    assert gap == 180 and not bridges_clash(lower, upper)
+    loose = FingerRow(Canvas("plk_rows_1"), 0, p_high, 130, 1000, [("M", "M")] * 2, "VDD", -80, mirror=True)
+    assert bridges_clash(lower, loose)
+    with pytest.raises(ValueError, match="tight row"):
+        lower.column_up(lower.outers()[0], 2000)
+
+
+@pytest.fixture(scope="module")
+def d2c(tmp_path_factory):
+    gds, lef = build("plk_d2c_1", tmp_path_factory.mktemp("d2c"))
+    return gds
+
+
+def test_d2c_frame(d2c):
+    print("checking the row frame of plk_d2c_1", flush=True)
+    assert layout.GENERATORS["plk_d2c_1"].FRAME == "full"
+    assert frame.check(d2c, "plk_d2c_1", "full") == []
+
+
+def test_d2c_width(d2c):
+    ly = db.Layout()
+    ly.read(str(d2c))
+    box = db.Region(ly.cell("plk_d2c_1").begin_shapes_rec(ly.layer(189, 4))).bbox()
+    print(f"width {box.width()} nm", flush=True)
+    assert box.width() == 27360
+
+
+def test_d2c_pins_on_grid(d2c):
+    found = pins(d2c, "plk_d2c_1")
+    assert set(found) == {"A", "A_N", "X", "VBN", "VDD", "VSS"}
+    for name in ("A", "A_N", "X", "VBN"):
+        for box in found[name]:
+            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
+            assert box.center().x % SITE == 0 and box.height() > box.width()
+
+
+def test_d2c_fingers_and_contacts(d2c):
+    found = contacts.fingers(d2c, "plk_d2c_1")
+    sizes = Counter((finger.width, finger.length) for finger in found)
+    print(dict(sizes), flush=True)
+    assert sizes == {(900, 130): 16, (900, 300): 22, (1000, 130): 8, (740, 130): 3, (1120, 130): 3}
+    assert all(finger.counts == finger.expected for finger in found)
+
+
+def test_d2c_fingers_equal_the_schematic():
+    rows = layout.generate("plk_d2c_1", CASES / "plk_d2c_1.spice")[2]
+    ports, devices = netlist.read(CASES / "plk_d2c_1.spice", "plk_d2c_1")
+    for name, placed in rows.items():
+        drawn = 2 * len(placed.units) if isinstance(placed, FingerRow) else 2 * placed.fingers
+        print(f"{name}: {drawn} fingers", flush=True)
+        assert drawn == sum(devices[part].ng for part in name.split("/")), name
+
+
+def test_d2c_mirror_stands_over_the_tail():
+    rows = layout.generate("plk_d2c_1", CASES / "plk_d2c_1.spice")[2]
+    mirror, tail = rows["XM5/XM6"], rows["XM4"]
+    gap = mirror.bridge_box()[1] - tail.bridge_box()[3]
+    print(f"mirror bridges {gap} nm over the tail bridges", flush=True)
+    assert gap == 180 and tail.left < mirror.left < tail.right
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w=4.0u l=0.13u ng=4", "w=4.4u l=0.13u ng=4",
+     "XM5, XM6: fingers of 1.100 um reach the tail's gate bridges below; the largest mirror finger over them is 1.000 um"),
+    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("w=1.48u l=0.13u ng=2", "w=1.48u l=0.13u ng=4", "XN2: ng = 4, and a CMOS column draws one or two fingers"),
+    ("XM6 o m VDD VDD", "XM6 o A VDD VDD", "XM5 and XM6 must be the mirror from m to o"),
+])
+def test_d2c_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, words):
+    path = edited(tmp_path, "plk_d2c_1", old, new)
+    with pytest.raises(layout.LayoutError, match=words):
+        layout.build("plk_d2c_1", path, tmp_path)

@@ -1,5 +1,6 @@
 """Drawing on the row frame"""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -53,10 +54,46 @@ class Canvas:
         reach = VIA // 2 + RULES["M2.c1"]
         self.box("Metal2", min(x1, x2) - reach, y - TRACK // 2, max(x1, x2) + reach, y + TRACK // 2)
 
+    def wire(self, *points):
+        """Metal2 through via centres (x, y) in turn, each leg horizontal or vertical, square at every bend."""
+        reach = VIA // 2 + RULES["M2.c1"]
+        half = TRACK // 2
+        last = len(points) - 2
+        for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+            start = reach if index == 0 else half
+            end = reach if index == last else half
+            if y1 == y2:
+                sign = 1 if x2 >= x1 else -1
+                self.box("Metal2", x1 - sign * start, y1 - half, x2 + sign * end, y1 + half)
+            elif x1 == x2:
+                sign = 1 if y2 >= y1 else -1
+                self.box("Metal2", x1 - half, y1 - sign * start, x1 + half, y2 + sign * end)
+            else:
+                raise ValueError(f"Metal2 from ({x1}, {y1}) to ({x2}, {y2}) is neither horizontal nor vertical")
+
     def pin(self, net, layer, x1, y1, x2, y2):
         self.box(layer, x1, y1, x2, y2)
         self.box(f"{layer}.pin", x1, y1, x2, y2)
         self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def boxes(self, layer):
+        return [(box.left, box.bottom, box.right, box.top)
+                for box in (shape.bbox() for shape in self.cell.shapes(self.index[layer]).each())]
+
+    def clear_x(self, outline):
+        """Least x shift that keeps every (layer, box) of an outline its SPACING from what is drawn already.
+
+        Draw the frame after this, because its ties and rails run across the whole cell.
+        """
+        least = -math.inf
+        drawn = {layer: self.boxes(layer) for layer in {pair[0] for pair in SPACING}}
+        for layer, box in outline:
+            for (other, mine), space in SPACING.items():
+                if mine != layer:
+                    continue
+                for fixed in drawn[other]:
+                    least = max(least, right_of(fixed, box, space))
+        return least
 
     def write(self, path):
         self.layout.write(str(path))
@@ -169,20 +206,30 @@ class FingerRow:
     For an NMOS row the Activ starts at `base` and the gates are joined above it. A PMOS row is the mirror image,
     with the Activ ending at `base` and the gates joined below it. A mirrored NMOS row drawn with bridges=False
     stands on the bridges of the row below it, unit over unit, so that each bridge joins four gates.
+    A tight row (tight=True) puts its contacts at the Activ edge away from the bridges, ends the column Metal1 at
+    the last contact and encloses the gate contacts at their ends only (M1.c1 on two opposite sides), so that its
+    bridges sit as near the Activ as Cnt.e allows. A tight NMOS row and a tight mirrored PMOS row can then stand
+    one over the other where the sum of their fingers allows Gat.b between the bridges. Columns of a tight row
+    never rise past its bridges, and only track 0 is sure to fit over its diffusion.
     A row drawn with joined=row starts on the last column of that row, which must carry its outer net, and leaves
     that column's contacts and Metal1 to it. Where the two finger widths differ, the Activ steps on that column.
     """
 
     TRACKS = (165, 575)
 
+    # Bridge poly keeps this far inside the Activ at either end of a row, whatever the gate length
+    BRIDGE_INSET = RULES["Cnt.c"] + CONT + RULES["Cnt.f"]
+
     @classmethod
     def two_tracks(cls):
         """Narrowest finger that holds both Metal2 tracks over its diffusion."""
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
-    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, joined=None):
+    def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tight=False,
+                 joined=None):
         self.canvas = canvas
         self.bridges = bridges
+        self.tight = tight
         self.joined = joined
         self.length = length
         self.finger = finger
@@ -198,7 +245,7 @@ class FingerRow:
         self.sd_contacts = diffusion_contacts(finger)
         self.gate_contacts = gate_contacts(length)
         span = self.sd_contacts * CONT_PITCH - RULES["Cnt.b"]
-        self.contact_low = (finger - span) // 10 * 5
+        self.contact_low = RULES["Cnt.c"] if tight else (finger - span) // 10 * 5
         self.contact_high = self.contact_low + span
         if self.sd_contacts == 0:
             raise ValueError(f"a finger of {finger} nm holds no contact")
@@ -229,12 +276,24 @@ class FingerRow:
     @property
     def column_end(self):
         """Local y that no column Metal1 passes under a bridge."""
+        if self.tight:
+            return self.contact_high + RULES["M1.c1"]
         return self.finger - RULES["Cnt.c"] + RULES["M1.c1"]
 
     @property
     def gate_row(self):
         """Local y of the gate contacts' centre, with M1.b between the bridge Metal1 and the drain column."""
+        if self.tight:
+            return max(self.finger + RULES["Cnt.e"], self.column_end + RULES["M1.b"]) + CONT // 2
         return self.column_end + RULES["M1.b"] + RULES["M1.c1"] + CONT // 2
+
+    def gate_metal(self, x1, x2):
+        """Metal1 over gate contacts from x1 to x2, with the endcaps above and below, or at the ends if tight."""
+        bottom = self.gate_row - CONT // 2
+        if self.tight:
+            self.box("Metal1", x1 - RULES["M1.c1"], bottom, x2 + RULES["M1.c1"], bottom + CONT)
+        else:
+            self.box("Metal1", x1, bottom - RULES["M1.c1"], x2, bottom + CONT + RULES["M1.c1"])
 
     def draw(self):
         finger, length = self.finger, self.length
@@ -269,8 +328,7 @@ class FingerRow:
             for number in range(self.gate_contacts):
                 x = centre - span // 2 + CONT // 2 + number * CONT_PITCH
                 self.canvas.contact(x, self.y(self.gate_row))
-            self.box("Metal1", centre - span // 2, contact_bottom - RULES["M1.c1"],
-                     centre + span // 2, contact_bottom + CONT + RULES["M1.c1"])
+            self.gate_metal(centre - span // 2, centre + span // 2)
 
         # Draw source and drain contacts
         for column in self.columns if self.joined is None else self.columns[1:]:
@@ -296,6 +354,8 @@ class FingerRow:
 
     def column_up(self, column, y):
         """Metal1 from a column past the gate row to a via at absolute y."""
+        if self.tight:
+            raise ValueError("a column of a tight row cannot rise past its bridges")
         self.canvas.box("Metal1", column - CONT // 2, self.y(self.contact_low), column + CONT // 2, y)
         self.canvas.via(column, y)
 
@@ -316,14 +376,65 @@ class FingerRow:
 
     def strap(self):
         """Metal1 along the gate row joining every bridge."""
-        low = self.gate_row - CONT // 2 - RULES["M1.c1"]
         span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
-        self.box("Metal1", self.inner(0) - span // 2, low, self.inner(len(self.units) - 1) + span // 2,
-                 low + CONT + 2 * RULES["M1.c1"])
+        self.gate_metal(self.inner(0) - span // 2, self.inner(len(self.units) - 1) + span // 2)
 
     def track_y(self, number):
         """Absolute y of Metal2 track number beyond the gate row (0 is at the bridges)."""
         return self.y(self.gate_row + number * TRACK_PITCH)
+
+    def bridge_box(self):
+        """Absolute (x1, y1, x2, y2) of the poly of every bridge together."""
+        reach = self.length + RULES["Cnt.f"] + CONT // 2
+        bottom = self.gate_row - CONT // 2 - RULES["Cnt.d"]
+        ys = sorted((self.y(bottom), self.y(bottom + CONT + 2 * RULES["Cnt.d"])))
+        return self.inner(0) - reach, ys[0], self.inner(len(self.units) - 1) + reach, ys[1]
+
+    def column_box(self, column):
+        """Absolute (x1, y1, x2, y2) of the Metal1 of one contact column as drawn by draw()."""
+        ys = sorted((self.y(self.column_start), self.y(self.column_end)))
+        return column - CONT // 2, ys[0], column + CONT // 2, ys[1]
+
+
+def distance(first, second):
+    """Least distance between two boxes (x1, y1, x2, y2), 0 where they touch or overlap."""
+    dx = max(first[0] - second[2], second[0] - first[2], 0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0)
+    return math.hypot(dx, dy)
+
+
+def right_of(fixed, moving, space):
+    """Least x shift that puts `moving` at least `space` from `fixed` without passing to its left.
+
+    Both are boxes (x1, y1, x2, y2), `moving` drawn at shift 0. The shift is on the 5 nm grid.
+    """
+    dy = max(fixed[1] - moving[3], moving[1] - fixed[3], 0)
+    if dy >= space:
+        return -math.inf
+    dx = math.ceil(math.sqrt(space * space - dy * dy))
+    return -(-(fixed[2] + dx - moving[0]) // 5) * 5
+
+
+def bridges_clash(first, second):
+    """True where the bridges of two finger rows come nearer than Gat.b."""
+    if not (first.bridges and second.bridges):
+        return False
+    return distance(first.bridge_box(), second.bridge_box()) < RULES["Gat.b"]
+
+
+def grid_pin(canvas, net, x, bottom, turn, top):
+    """Metal1 from a stub at x up to `turn`, across to the nearest site column and up to a pin ending at `top`."""
+    grid = round(x / SITE) * SITE
+    half = CONT // 2
+
+    # Widen a short jog into one box, because offset edges a few nm apart leave a notch under M1.b
+    if abs(grid - x) <= CONT:
+        canvas.box("Metal1", min(x, grid) - half, bottom, max(x, grid) + half, top)
+    else:
+        canvas.box("Metal1", x - half, bottom, x + half, turn + CONT)
+        canvas.box("Metal1", min(x, grid) - half, turn, max(x, grid) + half, turn + CONT)
+    canvas.pin(net, "Metal1", grid - half, turn, grid + half, top)
+    return grid
 
 
 class Resistor:
@@ -383,17 +494,26 @@ class CmosColumn:
     between two pads. VSS on an NMOS side, VDD on a PMOS side and a separate gate on VDD or VSS are run to their
     rails. The Activ starts at x, or at the least pitch right of the column `after` if that is further.
 
-    Afterwards side(net) is the x of the diffusion column on a net, pads maps each gate net to its Metal1 box,
-    joins maps each joined net to (x, bottom, top, layer), and columns maps ("nmos" or "pmos", net) to the Metal1
-    box over that diffusion column. Boxes are (x1, y1, x2, y2) in nm.
+    Devices of ng=2 that share their gate and drain nets are drawn as two fingers each on a drain column between
+    two gate lines, the sources outside. The gate lines are joined by a poly bar at the pad's height, and the
+    drain join crosses the bar on Metal1.
+
+    Afterwards side(net) is the x of the (leftmost) diffusion column on a net, pads maps each gate net to its
+    Metal1 box, joins maps each joined net to (x, bottom, top, layer), and columns maps ("nmos" or "pmos", net) to
+    the Metal1 box over that diffusion column. Boxes are (x1, y1, x2, y2) in nm.
     """
 
     def __init__(self, canvas, frame, nmos, pmos, x=0, after=None, mirror=False, pad="middle"):
         for device in (nmos, pmos):
-            if device.ng != 1:
-                raise ValueError(f"{device.name}: ng = {device.ng}, and a CMOS column draws single fingers")
+            if device.ng not in (1, 2):
+                raise ValueError(f"{device.name}: ng = {device.ng}, and a CMOS column draws one or two fingers")
         if nmos.l != pmos.l:
             raise ValueError(f"{nmos.name} and {pmos.name} must have one length to share a column")
+        self.fingers = nmos.ng
+        if pmos.ng != nmos.ng:
+            raise ValueError(f"{nmos.name} and {pmos.name} must have one finger count to share a column")
+        if self.fingers == 2 and (nmos.nets["g"] != pmos.nets["g"] or nmos.nets["d"] != pmos.nets["d"]):
+            raise ValueError(f"{nmos.name} and {pmos.name}: two fingers each are drawn only on one gate and one drain")
         self.canvas = canvas
         self.frame = frame
         self.nmos, self.pmos = nmos, pmos
@@ -401,24 +521,34 @@ class CmosColumn:
         self.sign = -1 if mirror else 1
         self.local = []
         self.offset = self.length // 2 + RULES["Cnt.f"] + CONT // 2
-        self.half = self.offset + CONT // 2 + RULES["Cnt.c"]
+        self.half = self.fingers * self.offset + CONT // 2 + RULES["Cnt.c"]
+
+        # Set the diffusion columns (x, side) and the gate lines; two fingers put the drain side in the middle
+        if self.fingers == 1:
+            self.positions = ((-self.offset, 0), (self.offset, 1))
+            self.gates = (0,)
+        else:
+            self.positions = ((-2 * self.offset, 0), (0, 1), (2 * self.offset, 0))
+            self.gates = (-self.offset, self.offset)
 
         # Check both fingers against their bands
         low, high = nmos_band(frame)
         p_low, p_high = pmos_band(frame)
+        widths = {}
         for device, band, name in ((nmos, high - low, "NMOS"), (pmos, p_high - p_low, "PMOS")):
-            if device.w > band:
-                raise ValueError(f"{device.name}: a finger of {device.w / 1000:.3f} um does not fit the {name} band, "
+            width = widths[name] = round(device.w / device.ng / 5) * 5
+            if width > band:
+                raise ValueError(f"{device.name}: a finger of {width / 1000:.3f} um does not fit the {name} band, "
                                  f"whose largest finger is {band / 1000:.3f} um")
-            if diffusion_contacts(device.w) == 0:
-                raise ValueError(f"{device.name}: a finger of {device.w} nm holds no contact")
-        self.n_span = (low, low + nmos.w)
-        self.p_span = (p_high - pmos.w, p_high)
+            if diffusion_contacts(width) == 0:
+                raise ValueError(f"{device.name}: a finger of {width} nm holds no contact")
+        self.n_span = (low, low + widths["NMOS"])
+        self.p_span = (p_high - widths["PMOS"], p_high)
 
         # Put equal nets on one side; the NMOS source is on the left
         n_sides = (nmos.nets["s"], nmos.nets["d"])
         p_sides = (pmos.nets["s"], pmos.nets["d"])
-        if p_sides[0] == n_sides[1] or p_sides[1] == n_sides[0]:
+        if self.fingers == 1 and (p_sides[0] == n_sides[1] or p_sides[1] == n_sides[0]):
             p_sides = p_sides[::-1]
         self.n_sides, self.p_sides = n_sides, p_sides
         joined = [index for index in (0, 1) if n_sides[index] == p_sides[index]]
@@ -458,7 +588,7 @@ class CmosColumn:
         self.local.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def side(self, net):
-        for index, x in ((0, -self.offset), (1, self.offset)):
+        for x, index in self.positions:
             if net in (self.n_sides[index], self.p_sides[index]):
                 return self.x + self.sign * x
         raise KeyError(f"no diffusion of {self.nmos.name}/{self.pmos.name} on {net}")
@@ -495,7 +625,7 @@ class CmosColumn:
                 else:
                     high = low + shortest
             self.metal[kind] = (low, high)
-            for index, x in ((0, -self.offset), (1, self.offset)):
+            for x, index in self.positions:
                 for number in range(count):
                     y = first + CONT // 2 + number * CONT_PITCH
                     self.add("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
@@ -511,7 +641,9 @@ class CmosColumn:
         length = self.length
         n_bottom, n_top = self.n_span
         p_bottom, p_top = self.p_span
-        self.add("GatPoly", -length // 2, n_bottom - RULES["Gat.c"], length // 2, p_top + RULES["Gat.c"])
+        for gate in self.gates:
+            self.add("GatPoly", gate - length // 2, n_bottom - RULES["Gat.c"], gate + length // 2,
+                     p_top + RULES["Gat.c"])
 
         # Find the pad height between the column metals and the Activ
         lowest = max(self.metal["nmos"][1] + RULES["M1.b"] + RULES["M1.c1"], n_top + RULES["Cnt.e"])
@@ -525,7 +657,8 @@ class CmosColumn:
         span = count * CONT_PITCH - RULES["Cnt.b"]
         edge = length // 2 - RULES["Cnt.d"]
         side = 1 if joined == [0] else -1
-        inner, outer = -side * edge, -side * edge + side * span
+        anchor = self.gates[-1] if side == 1 else self.gates[0]
+        inner, outer = anchor - side * edge, anchor - side * edge + side * span
         x1, x2 = min(inner, outer), max(inner, outer)
         for number in range(count):
             x = x1 + CONT // 2 + number * CONT_PITCH
@@ -534,11 +667,14 @@ class CmosColumn:
         box = (x1, y - RULES["M1.c1"], x2, y + CONT + RULES["M1.c1"])
         self.add("Metal1", *box)
         self.pad_boxes = {nmos.nets["g"]: box}
+        if self.fingers == 2:
+            self.add("GatPoly", self.gates[0] - length // 2, y - RULES["Cnt.d"], self.gates[1] + length // 2,
+                     y + CONT + RULES["Cnt.d"])
 
         # Join the other side on Metal1 through the gap
         self.join_spans = {}
         for index in joined:
-            x = (2 * index - 1) * self.offset
+            x = next(x for x, number in self.positions if number == index)
             self.add("Metal1", x - CONT // 2, self.metal["nmos"][0], x + CONT // 2, self.metal["pmos"][1])
             self.join_spans[self.n_sides[index]] = (x, self.metal["nmos"][0], self.metal["pmos"][1], "Metal1")
 
@@ -611,7 +747,7 @@ class CmosColumn:
 
     def rails(self):
         """Column Metal1 from VSS on an NMOS side and VDD on a PMOS side to its rail."""
-        for index, x in ((0, -self.offset), (1, self.offset)):
+        for x, index in self.positions:
             if self.n_sides[index] == "VSS":
                 self.add("Metal1", x - CONT // 2, 0, x + CONT // 2, self.metal["nmos"][1])
             if self.p_sides[index] == "VDD":
