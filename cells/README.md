@@ -93,6 +93,46 @@ The converter holds PMOS devices, so it is drawn on the full frame, 23.04 by 3.7
 
 These figures come from `plisk build plk_c2d_1` and the LEF that it writes.
 
+## plk_d2c_1
+
+The CML to CMOS converter steers its tail through a pair (XM1, XM2) into a PMOS mirror (XM5 as the diode, XM6). With A high, XM1 carries the tail into the diode and XM6 pulls `o` up to VDD. With A low, XM2 pulls `o` down to the pair's source. The inverter XN1/XP1 restores `o` to the rails, and XN2/XP2 (the width of `sg13g2_inv_2`) drives X. X follows A.
+
+With A low, XM2 runs in the linear region with `o` near its source, so the source and the tail drain sit low. The cell therefore has no series device, and its pair is 7.2 um a side, so that the tail drain stays near the replica's in that state. On the schematic at slow the tail carries 192.4 uA with A high and 171.8 uA with A low (`plk_d2c_1` bench). In the sizing trials a 3.6 um pair with the buffer's 2.4 um series device carried only 97 uA with A low at slow.
+
+| Port | Direction | Function |
+|---|---|---|
+| A, A_N | in | CML input pair |
+| X | out | CMOS output |
+| VBN | in | tail bias from plk_bias_1 |
+| VDD, VSS | supply | |
+
+| Instance | Device | Terminals | w (um) | l (um) | ng | Finger (um) |
+|---|---|---|---|---|---|---|
+| XM1 | sg13_lv_nmos | m, A, src | 7.2 | 0.13 | 8 | 0.9 |
+| XM2 | sg13_lv_nmos | o, A_N, src | 7.2 | 0.13 | 8 | 0.9 |
+| XM4 | sg13_lv_nmos | src, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
+| XM5 | sg13_lv_pmos | m, m, VDD (body VDD) | 4.0 | 0.13 | 4 | 1.0 |
+| XM6 | sg13_lv_pmos | o, m, VDD (body VDD) | 4.0 | 0.13 | 4 | 1.0 |
+| XN1, XP1 | sg13_lv_nmos, sg13_lv_pmos | inverter from o to ob | 0.74, 1.12 | 0.13 | 1 | 0.74, 1.12 |
+| XN2, XP2 | sg13_lv_nmos, sg13_lv_pmos | inverter from ob to X | 1.48, 2.24 | 0.13 | 2 | 0.74, 1.12 |
+
+Every device has m = 1. The name XM3 is not used, as in plk_c2d_1.
+
+`o` swings from about 0.2 V to VDD, so the first inverter's threshold sets the duty cycle. XN1/XP1 was sized with the kit's `sg13g2_inv_1` ratio, which gave 52.1% at typ and 50.5% at slow in the sizing trials, against 48.8% and 44.5% with a PMOS twice as wide.
+
+### Layout
+
+The converter holds PMOS devices, so it is drawn on the full frame, 27.36 by 3.78 um (57 sites, 103.42 um2). From the left stand the tail of 22 fingers, the pair as one merged device of sixteen 0.9 um fingers on one source with A and A_N units alternating, the inverter to `ob` and the two-finger inverter to X. The mirror XM5/XM6 is one merged device in the NWell band over the right end of the tail. Tail and mirror rows are drawn tight (contacts at the Activ edge away from the bridges), so that their bridges keep Gat.b between them. `o` runs about 14 um on Metal2 from the mirror across the pair to the first inverter.
+
+| Pin | Layer | x (um) | y (um) |
+|---|---|---|---|
+| VBN | Metal2 | 11.04 | 1.455 to 3.35 |
+| A | Metal1 | 20.64 | 2.80 to 3.35 |
+| A_N | Metal1 | 21.60 | 2.80 to 3.35 |
+| X | Metal1 | 26.40 | 0.55 to 3.21 |
+
+These figures come from `plisk build plk_d2c_1` and the LEF that it writes.
+
 ## plk_bias_1
 
 The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.87 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
