@@ -118,7 +118,7 @@ With A low, XM2 runs in the linear region with `o` near its source, so the sourc
 
 Every device has m = 1. The name XM3 is not used, as in plk_c2d_1.
 
-`o` swings from about 0.2 V to VDD, so the first inverter's threshold sets the duty cycle. XN1/XP1 was sized with the kit's `sg13g2_inv_1` ratio, which gave 52.1% at typ and 50.5% at slow in the sizing trials, against 48.8% and 44.5% with a PMOS twice as wide.
+`o` swings from about 0.2 V to VDD, so the first inverter's threshold sets the duty cycle. XN1/XP1 has the widths of the kit's `sg13g2_inv_1`. In the sizing trials (a 4.4 um pair and a series device, X into four flop clock pins) it gave 52.1% at typ and 50.5% at slow, against 49.0% and 45.6% with a PMOS twice as wide.
 
 ### Layout
 
