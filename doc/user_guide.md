@@ -4,11 +4,13 @@ plisk cells sit in ordinary `sg13g2_stdcell` rows beside the kit's cells. You pl
 
 ## Placement
 
-Every cell is 3.78 um high and a whole number of 0.48 um sites wide, with VDD and VSS on the Metal1 rails and its substrate and NWell ties under the rails over its whole width, so no tap cell is needed. Cells with PMOS devices (`plk_bias_1`) use the kit's full frame, with the NWell band across the whole cell. Cells with NMOS devices alone (`plk_cmlbuf_1`) use the compact frame: the kit's NWell band at each side and a strip along the top, with NMOS devices in the interior below the strip. At its sides a compact cell looks like a kit cell, so you can abut it in either flip to any kit cell, filler or decap. `signoff`'s abutment check places every plisk cell beside the kit cells with the largest NWell and pSD overhangs and beside the flow's fill and decap cells (`library.abuts` in `signoff/plisk.toml`).
+Every cell is 3.78 um high and a whole number of 0.48 um sites wide, with VDD and VSS on the Metal1 rails and its substrate and NWell ties under the rails over its whole width, so no tap cell is needed. Cells with PMOS devices (`plk_bias_1`, `plk_c2d_1`, `plk_d2c_1`) use the kit's full frame, with the NWell band across the whole cell. Cells with NMOS devices alone (`plk_cmlbuf_1`) use the compact frame: the kit's NWell band at each side and a strip along the top, with NMOS devices in the interior below the strip. At its sides a compact cell looks like a kit cell, so you can abut it in either flip to any kit cell, filler or decap. `signoff`'s abutment check places every plisk cell beside the kit cells with the largest NWell and pSD overhangs and beside the flow's fill and decap cells (`library.abuts` in `signoff/plisk.toml`).
 
 ## Signal levels
 
-Every CML pin swings from VDD (high) down by the library swing (low), so any CML output can drive any CML input. A pair is two pins, `X` and `X_N`, and a cell reads only their difference. The swing is set by `plk_bias_1`, which holds the product of tail current and load at k VDD. The value of k and the swing that a chain of buffers settles to are given in `cells/README.md`, with the runs that measured them.
+Every CML pin swings from VDD (high) down by the library swing (low), so any CML output can drive any CML input. A pair is two pins, `X` and `X_N`, and a cell reads only their difference.
+
+You enter and leave the CML domain through the conversion cells. `plk_c2d_1` takes a rail-to-rail CMOS signal on A, like any kit input, and gives a CML pair that follows it. `plk_d2c_1` takes a CML pair and drives a rail-to-rail CMOS X that follows A, strong enough for the clock pins of kit flops. Its duty cycle at 1 GHz into four `sg13g2_dfrbp_1` clock pins is held between 40% and 60% by the specification. The swing is set by `plk_bias_1`, which holds the product of tail current and load at k VDD. The value of k and the swing that a chain of buffers settles to are given in `cells/README.md`, with the runs that measured them.
 
 ## Bias
 
