@@ -321,39 +321,51 @@ def test_cmos_column_too_wide_for_two_pads_fails():
                    column_device("XP2", "pmos", "Y", "VSS", "Z", 1240))
 
 
+# Full-frame converters: width in nm and signal pins
+
+CONVERTERS = {"plk_c2d_1": (23040, {"A", "X", "X_N"}), "plk_d2c_1": (27360, {"A", "A_N", "X"})}
+
+
 @pytest.fixture(scope="module")
-def converter(tmp_path_factory):
-    gds, lef = build("plk_c2d_1", tmp_path_factory.mktemp("c2d"))
-    return gds
+def converters(tmp_path_factory):
+    return {cell: build(cell, tmp_path_factory.mktemp(cell))[0] for cell in CONVERTERS}
 
 
-def test_converter_frame(converter):
-    print("checking the row frame of plk_c2d_1", flush=True)
-    assert layout.GENERATORS["plk_c2d_1"].FRAME == "full"
-    assert frame.check(converter, "plk_c2d_1", "full") == []
+@pytest.fixture
+def converter(converters):
+    return converters["plk_c2d_1"]
 
 
-def test_converter_contacts(converter):
-    print("counting contacts of plk_c2d_1", flush=True)
-    assert contacts.check(converter, "plk_c2d_1") == []
+@pytest.fixture
+def d2c(converters):
+    return converters["plk_d2c_1"]
 
 
-def test_converter_width(converter):
+@pytest.mark.parametrize("cell", CONVERTERS)
+def test_converter_frame_and_contacts(converters, cell):
+    print(f"checking the row frame and contacts of {cell}", flush=True)
+    assert layout.GENERATORS[cell].FRAME == "full"
+    assert frame.check(converters[cell], cell, "full") == []
+    assert contacts.check(converters[cell], cell) == []
+
+
+@pytest.mark.parametrize("cell", CONVERTERS)
+def test_converter_width_and_pins(converters, cell):
+    width, signals = CONVERTERS[cell]
     ly = db.Layout()
-    ly.read(str(converter))
-    box = db.Region(ly.cell("plk_c2d_1").begin_shapes_rec(ly.layer(189, 4))).bbox()
-    print(f"width {box.width()} nm, {box.width() // SITE} sites", flush=True)
-    assert box.width() == 23040
+    ly.read(str(converters[cell]))
+    box = db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(189, 4))).bbox()
+    print(f"{cell}: width {box.width()} nm, {box.width() // SITE} sites", flush=True)
+    assert box.width() == width
 
-
-def test_converter_pins_on_grid(converter):
-    found = pins(converter, "plk_c2d_1")
-    assert set(found) == {"A", "X", "X_N", "VBN", "VDD", "VSS"}
-    for name in ("A", "X", "X_N", "VBN"):
-        for box in found[name]:
-            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
-            assert box.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
-    assert all(box.height() > box.width() for box in found["VBN"])
+    # Expect every signal pin and VBN upright on the site grid
+    found = pins(converters[cell], cell)
+    assert set(found) == signals | {"VBN", "VDD", "VSS"}
+    for name in (*sorted(signals), "VBN"):
+        for pin in found[name]:
+            print(f"{name} at x = {pin.center().x} nm, {pin.width()} by {pin.height()} nm", flush=True)
+            assert pin.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
+    assert all(pin.height() > pin.width() for pin in found["VBN"])
 
 
 def test_converter_fingers_equal_the_schematic(converter):
@@ -428,35 +440,6 @@ def test_tight_rows_stack_at_gat_b():
     assert bridges_clash(lower, loose)
     with pytest.raises(ValueError, match="tight row"):
         lower.column_up(lower.outers()[0], 2000)
-
-
-@pytest.fixture(scope="module")
-def d2c(tmp_path_factory):
-    gds, lef = build("plk_d2c_1", tmp_path_factory.mktemp("d2c"))
-    return gds
-
-
-def test_d2c_frame(d2c):
-    print("checking the row frame of plk_d2c_1", flush=True)
-    assert layout.GENERATORS["plk_d2c_1"].FRAME == "full"
-    assert frame.check(d2c, "plk_d2c_1", "full") == []
-
-
-def test_d2c_width(d2c):
-    ly = db.Layout()
-    ly.read(str(d2c))
-    box = db.Region(ly.cell("plk_d2c_1").begin_shapes_rec(ly.layer(189, 4))).bbox()
-    print(f"width {box.width()} nm", flush=True)
-    assert box.width() == 27360
-
-
-def test_d2c_pins_on_grid(d2c):
-    found = pins(d2c, "plk_d2c_1")
-    assert set(found) == {"A", "A_N", "X", "VBN", "VDD", "VSS"}
-    for name in ("A", "A_N", "X", "VBN"):
-        for box in found[name]:
-            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm", flush=True)
-            assert box.center().x % SITE == 0 and box.height() > box.width()
 
 
 def test_d2c_fingers_and_contacts(d2c):

@@ -1,7 +1,7 @@
 """plk_bias_1 layout"""
 
 from .draw import (Canvas, FingerRow, Resistor, SITE, TRACK, TRACK_PITCH, VIA_PAD_LONG, VIA_PAD_WIDE, draw_frame,
-                   nmos_band, pmos_band, resistor_top)
+                   expect, nmos_band, pmos_band, resistor_top)
 from .rules import RULES, CONT, fingers, ceil_to
 
 CELL = "plk_bias_1"
@@ -19,11 +19,6 @@ RESISTOR_GAP = 2 * Resistor.HEAD + RULES["Gat.b"]
 
 # Keep the EXTBlock of the first resistor this far from the cell edge, so that abutted cells keep EXTB.b
 EDGE_EXTBLOCK = 160
-
-
-def expect(condition, message):
-    if not condition:
-        raise ValueError(message)
 
 
 def nets_of(devices):

@@ -1,7 +1,7 @@
 """plk_c2d_1 layout"""
 
-from .draw import (Canvas, CmosColumn, FingerRow, Resistor, SITE, TRACK, VIA_PAD_LONG, VIA_PAD_WIDE,
-                   draw_frame, nmos_band, resistor_top, side_margin)
+from .draw import (Canvas, CmosColumn, FingerRow, Resistor, SITE, TRACK, VIA_PAD_LONG, VIA_PAD_WIDE, draw_frame, expect,
+                   nmos_band, resistor_top, side_margin)
 from .rules import RULES, CONT, fingers, ceil_to
 
 CELL = "plk_c2d_1"
@@ -14,11 +14,6 @@ EDGE_SHIFT = 10
 # Head Metal1 and implant reach of a resistor, from the centre of its outer head
 HEAD_REACH = (Resistor.HEAD_METAL[1] - Resistor.HEAD_METAL[0]) // 2
 IMPLANT_REACH = Resistor.HEAD + Resistor.IMPLANT - sum(Resistor.HEAD_METAL) // 2
-
-
-def expect(condition, message):
-    if not condition:
-        raise ValueError(message)
 
 
 def nets_of(devices):

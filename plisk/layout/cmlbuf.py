@@ -1,7 +1,7 @@
 """plk_cmlbuf_1 layout"""
 
 from .draw import (Canvas, FingerRow, Resistor, SITE, TRACK, TRACK_PITCH, VIA, VIA_PAD_LONG, VIA_PAD_WIDE, draw_frame,
-                   implant_margin, nmos_band, resistor_top, strip_bottom)
+                   expect, implant_margin, nmos_band, resistor_top, strip_bottom)
 from .rules import RULES, CONT, CONT_PITCH, fingers, ceil_to
 
 CELL = "plk_cmlbuf_1"
@@ -22,11 +22,6 @@ RISER_CLEAR = HEAD_HALF + RULES["M1.b"] + CONT // 2
 # Top of the A and A_N pins, and the level where their risers turn onto the site grid
 PIN_TOP = 3350
 PIN_TURN = 2600
-
-
-def expect(condition, message):
-    if not condition:
-        raise ValueError(message)
 
 
 def nets_of(devices):

@@ -1,7 +1,7 @@
 """plk_d2c_1 layout"""
 
 from .draw import (Canvas, CmosColumn, FingerRow, SITE, TRACK, TRACK_PITCH, VIA, VIA_PAD_LONG, VIA_PAD_WIDE,
-                   bridges_clash, draw_frame, grid_pin, nmos_band, pmos_band, right_of, side_margin)
+                   bridges_clash, draw_frame, expect, grid_pin, nmos_band, pmos_band, right_of, side_margin)
 from .rules import RULES, CONT, CONT_PITCH, fingers, ceil_to
 
 CELL = "plk_d2c_1"
@@ -11,11 +11,6 @@ DIRECTIONS = {"A": "INPUT", "A_N": "INPUT", "X": "OUTPUT", "VBN": "INPUT", "VDD"
 # Turn and top of the A, A_N and VBN pins
 PIN_TURN = 2800
 PIN_TOP = 3350
-
-
-def expect(condition, message):
-    if not condition:
-        raise ValueError(message)
 
 
 def nets_of(devices):

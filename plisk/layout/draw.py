@@ -20,6 +20,12 @@ def um(value):
     return round(value * 1000)
 
 
+def expect(condition, message):
+    """Stop a recipe with message where the netlist or the rules leave no way to draw it."""
+    if not condition:
+        raise ValueError(message)
+
+
 class Canvas:
     def __init__(self, name):
         self.layout = db.Layout()
