@@ -285,6 +285,35 @@ At the tenth buffer of the rate bench the swing falls below 250 mV between the l
 | extracted | typ | 5 | 259.3 | 6 | 217.0 |
 | extracted | slow | 3 | 267.5 | 4 | 216.2 |
 
+### Conversion cells and the chains from plk_c2d_1
+
+The locked swing rows read the single-ended peak to peak, so they include the kick of each edge past the settled levels. The benches print the settled swing beside it as `settled_mv`, taken just before each edge. In `benches/plk_c2d_1.sp`, A of the converter is driven by `sg13g2_buf_4` from an ideal 1010 source at 1 Gb/s with 18.6 ps edges (20 to 80%), the smallest slew of the kit's Liberty grid, and X and X_N each carry two buffer inputs. The swing row of `plk_cmlbuf_1` and the chain row take their input from the same converter through four and ten buffers. `benches/plk_d2c_1.sp` takes a 1 GHz clock through `plk_c2d_1` and four buffers. Its duty cycle is read at 50% of VDD by `benches/duty.py` with X on four `sg13g2_dfrbp_1` clock pins, and its delay from the middle of A to 50% of X with X on two clock pins, from a `plk_cmlbuf_1` driver. Its tail is read in both input states, and the row judges both.
+
+The schematic figures are from `signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER` and the extracted ones from `signoff run signoff/plisk.toml` (`values.csv`, the other figures in `build/signoff/plisk/spec/BENCH/CORNER/run.log` and `post.log`), both on the commit that closed issue 9.
+
+| Bench | Figure | typ, sch | typ, ext | slow, sch | slow, ext | Row limit |
+|---|---|---|---|---|---|---|
+| plk_c2d_1 | swing_mv (peak to peak) | 435.2 | 413.4 | 376.7 | 358.6 | 250 to 450 |
+| plk_c2d_1 | settled_mv | 374.2 | 375.8 | 324.2 | 325.3 | |
+| plk_c2d_1 | tail_ua | 224.7 | 223.5 | 176.3 | 175.3 | 150 to 280 |
+| plk_c2d_1 | delay_rise_ps | 78.4 | 99.3 | 85.8 | 118.4 | |
+| plk_c2d_1 | delay_fall_ps | 76.9 | 95.8 | 112.0 | 140.1 | |
+| plk_cmlbuf_1 | swing_mv (peak to peak) | 383.0 | 379.9 | 319.1 | 317.1 | 250 to 450 |
+| plk_cmlbuf_1 | settled_mv | 364.1 | 338.2 | 301.5 | 263.5 | |
+| chain | swing_mv (peak to peak) | 382.1 | 379.3 | 318.1 | 315.2 | at least 250 |
+| chain | settled_mv | 365.2 | 336.5 | 302.1 | 261.9 | |
+| plk_d2c_1 | tail_ua, A high | 236.7 | 235.4 | 192.4 | 191.5 | 150 to 280 |
+| plk_d2c_1 | tail_ua, A low | 221.3 | 220.1 | 171.8 | 170.6 | 150 to 280 |
+| plk_d2c_1 | duty_pct | 51.6 | 51.8 | 48.0 | 46.8 | 40 to 60 |
+| plk_d2c_1 | duty_average_pct | 51.3 | 51.5 | 47.7 | 46.4 | |
+| plk_d2c_1 | delay_rise_ps | 123.1 | 148.5 | 193.7 | 239.2 | |
+| plk_d2c_1 | delay_fall_ps | 136.5 | 160.5 | 181.4 | 209.3 | |
+| plk_d2c_1 | average_ua, 1 GHz into two clock pins | 249.0 | 247.6 | 204.2 | 204.3 | |
+
+`duty_average_pct` is the second measurement of the duty cycle, the average of X over the same whole periods divided by VDD. It lies within 0.4 points of `duty_pct` at both corners. The two agree exactly only where the rising and falling edges of X have the same shape.
+
+After extraction the settled swing of the buffers falls by 26 to 29 mV at typ and 38 to 40 mV at slow, while the peak to peak stays within 4 mV of the schematic. The cause has not been traced yet. At slow the settled swing at the tenth buffer is 262 mV, 12 mV above the chain row's floor, so a row that read the settled swing would have little margin there.
+
 ### Compact frame against the full frame
 
 The full-frame figures are for the layout of `plk_cmlbuf_1` as it first landed (commit 927404d), 69 sites wide with its devices in the lower half of the row. They were made on a checkout of that commit with the benches of this commit copied in, with `signoff sim signoff/plisk.toml BENCH --corner CORNER` (extracted netlists). The compact figures are from the run above. The schematic does not change, so the schematic figures of the two layouts are the same.
@@ -362,7 +391,12 @@ At typ the extracted cell is faster than its schematic. The kit's MOS models add
 | sg13g2_buf_4, into two sg13g2_buf_4 inputs, 1 Gb/s | 14.52 | 69.3 / 68.7 | 109.9 / 111.5 | 18.4 / 18.3 | 15.9 / 16.1 |
 | plk_cmlbuf_1, full frame, into two plk_cmlbuf_1 inputs | 125.19 | 46.2 / 73.2 | 49.2 / 81.5 | 223.3 / 222.1 | 174.2 / 173.1 |
 | plk_cmlbuf_1, compact frame, into two plk_cmlbuf_1 inputs | 83.46 | 46.2 / 66.6 | 49.2 / 74.2 | 223.3 / 222.1 | 174.2 / 173.2 |
+| plk_c2d_1, A from sg13g2_buf_4, into two plk_cmlbuf_1 inputs | 87.09 | 78.4 / 99.3 | 112.0 / 140.1 | 224.7 / 223.5 | 176.3 / 175.3 |
+| sg13g2_buf_4, into two sg13g2_dfrbp_1 clock pins, 1 GHz | 14.52 | 67.6 / 67.3 | 107.5 / 109.4 | 34.8 / 34.6 | 30.1 / 30.5 |
+| plk_d2c_1, A from plk_cmlbuf_1, into two sg13g2_dfrbp_1 clock pins, 1 GHz | 103.42 | 136.5 / 160.5 | 193.7 / 239.2 | 249.0 / 247.6 | 204.2 / 204.3 |
 
 The current of `sg13g2_buf_4` is its average at 1 Gb/s, and that of `plk_cmlbuf_1` is its tail current, which does not depend on the data rate. After extraction the compact CML buffer is 5.7 times the area of the kit buffer, 3% faster at typ and 33% faster at slow, and it draws 12 times its 1 Gb/s current at typ and 11 times at slow. The CML delay is nearly flat over the corners, because the swing and so R_L C track the supply through the replica bias, while the kit buffer slows by 62% at slow.
+
+The current of `plk_c2d_1` is its tail current. That of `plk_d2c_1` and of `sg13g2_buf_4` into the flops is the average supply current with a 1 GHz clock, and the tail of `plk_d2c_1` is most of it. `plk_c2d_1` is the kit buffer's function with a CML output. It takes 6.0 times the area of `sg13g2_buf_4`, is 45% slower at typ and 26% slower at slow, and draws 12 times the current at typ. `plk_d2c_1` in place of `sg13g2_buf_4` in front of two flop clock pins takes 7.1 times the area, is 2.4 times slower at typ and 2.2 times at slow, and draws 7 times the current at 1 GHz. Its delay is that of the mirror node `o`, which swings about 1 V on the tail current alone.
 
 The comparisons of `sg13g2_mux2_1` and of a divider of two `sg13g2_dlhq_1` are not built yet and stand in `signoff/pending`.
