@@ -166,7 +166,7 @@ The latch is not drawn yet. XM2 copies the latch's clock device, so it keeps its
 
 ## Sizing
 
-Every pair and tail is sized at the densities of `kit/densities.toml`, taken at the tail current of the slow corner. A width is rounded up so that the density stays at or below the table's. Every NMOS finger is 0.3 to 0.96 um wide and every PMOS finger at most 1.0 um, on a 10 nm grid, so that the devices fit the row's bands. The pair halves have an even finger count.
+Every pair with a CML input and every tail is sized at the densities of `kit/densities.toml`, taken at the tail current of the slow corner. A width is rounded up so that the density stays at or below the table's. The pair of `plk_c2d_1`, whose gates swing rail to rail, is sized for the kick of its edges instead (see plk_c2d_1). Every NMOS finger is 0.3 to 0.96 um wide and every PMOS finger at most 1.24 um, on a 10 nm grid, so that the devices fit the row's bands. The pair halves have an even finger count, and the CMOS devices of the converters have one or two fingers.
 
 | Position | Instances | Current, slow (uA) | Density, slow (mA/um) | Density, typ (mA/um) | kit/densities.toml (mA/um) |
 |---|---|---|---|---|---|
