@@ -34,8 +34,11 @@ First review
      - The density sweep and picker (``plisk/sweep.py``, ``plisk/density.py``,
        ``kit/densities.toml``) with their tests. The rows ``chain10_swing``,
        ``plk_cmlbuf_1_gain`` and ``plk_cmlbuf_1_steering`` of
-       ``signoff/plisk.toml`` on the extracted netlists at typ and slow.
-       Open: the locked swing and chain rows, which start at ``plk_c2d_1``.
+       ``signoff/plisk.toml`` on the extracted netlists at typ and slow. The
+       locked rows ``plk_cmlbuf_1_swing``, ``plk_c2d_1_swing`` and
+       ``chain_swing``, each from ``plk_c2d_1``, on the extracted netlists at
+       typ and slow (``benches/plk_cmlbuf_1.sp``, ``benches/plk_c2d_1.sp``,
+       ``benches/chain.sp``). Open: the latch's swing and regeneration rows.
    * - R2
      - The divider cannot self-oscillate at 3 GHz at the slow corner, and the
        zero crossings of a decaying ring still read a frequency.
@@ -50,8 +53,12 @@ First review
      - The replica copies the latch's three-device stack, and every
        two-device cell has an always-on series device.
      - The row ``chain10_tail_match`` of ``signoff/plisk.toml`` (every buffer
-       tail within 5% of the replica's, typ and slow, extracted). Open: the
-       latch, its tail against the replica's, and the headroom bench.
+       tail within 5% of the replica's, typ and slow, extracted). The
+       conversion cells hold their tail drain near the replica's without a
+       series device, because their pairs already drop it there
+       (``cells/README.md``), and their tail rows run at typ and slow,
+       extracted. Open: the latch, its tail against the replica's, and the
+       headroom bench.
    * - R4
      - The swing and tail windows closed only in a narrow band of k.
      - major
@@ -93,7 +100,9 @@ First review
      - The 15 ps buffer delay stretch row was out of reach.
      - minor
      - The stretch row is 20 ps and gates nothing.
-     - Open: the buffer delay needs ``plk_c2d_1`` at the head of its chain.
+     - The stretch row ``plk_cmlbuf_1_delay_stretch`` in ``signoff run``,
+       extracted, missed at 66.6 ps (typ) and 74.2 ps (slow). It gates
+       nothing.
 
 Second review
 -------------
@@ -205,6 +214,8 @@ once more against the requirements, which found C1 to C4.
      - minor
      - A CMOS input is driven by a kit cell at a slew of the kit's Liberty
        grid, and a CMOS output is loaded by two kit flop clock pins.
-     - Open: the benches of ``plk_c2d_1`` and ``plk_d2c_1`` come with those
-       cells. The kit's ``sg13g2_buf_4`` is already driven that way in
-       ``benches/sg13g2_buf_4.sp``.
+     - The delay figures of ``benches/plk_c2d_1.sp`` (A from
+       ``sg13g2_buf_4`` at 18.6 ps) and ``benches/plk_d2c_1.sp`` (X on two
+       ``sg13g2_dfrbp_1`` clock pins), with ``sg13g2_buf_4`` into the same
+       clock pins in ``benches/sg13g2_buf_4.sp``, at typ and slow in
+       ``signoff run``.
