@@ -187,19 +187,27 @@ def test_finger_too_wide_fails(tmp_path, old, new, words):
     ("plk_cmlbuf_1", "XR1 VDD X VSS rppd w=0.5e-6 l=3.0e-6", "XR1 VDD X VSS rppd w=0.5e-6 l=6.0e-6",
      "no place above the pair"),
     ("plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=5.4u l=0.3u ng=6", "none beside the series device"),
+    ("plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("plk_c2d_1", "XP1 ab A VDD VDD sg13_lv_pmos w=1.12u", "XP1 ab A VDD VDD sg13_lv_pmos w=1.3u",
+     "XP1: a finger of 1.300 um does not fit the PMOS band"),
+    ("plk_c2d_1", "XN3 A VDD ad VSS sg13_lv_nmos w=0.74u", "XN3 A VDD ad VSS sg13_lv_nmos w=0.96u",
+     "XN3/XP3: .* no room for two"),
+    ("plk_c2d_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("plk_c2d_1", "XM2 X gate_n src VSS sg13_lv_nmos w=1.8u", "XM2 X gate_n src VSS sg13_lv_nmos w=2.0u",
+     "XM1 and XM2 must be equal"),
+    ("plk_d2c_1", "w=4.0u l=0.13u ng=4", "w=4.4u l=0.13u ng=4",
+     "XM5, XM6: fingers of 1.100 um reach the tail's gate bridges below; "
+     "the largest mirror finger over them is 1.000 um"),
+    ("plk_d2c_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
+    ("plk_d2c_1", "w=1.48u l=0.13u ng=2", "w=1.48u l=0.13u ng=4",
+     "XN2: ng = 4, and a CMOS column draws one or two fingers"),
+    ("plk_d2c_1", "XM6 o m VDD VDD", "XM6 o A VDD VDD", "XM5 and XM6 must be the mirror from m to o"),
 ])
 def test_device_that_the_layout_cannot_hold_fails(tmp_path, cell, old, new, words):
     path = edited(tmp_path, cell, old, new)
-    with pytest.raises(layout.LayoutError, match=words):
+    with pytest.raises(layout.LayoutError, match=words) as error:
         layout.build(cell, path, tmp_path)
-
-
-def test_buffer_finger_too_wide_fails(tmp_path):
-    path = edited(tmp_path, "plk_cmlbuf_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18")
-    with pytest.raises(layout.LayoutError) as error:
-        layout.build("plk_cmlbuf_1", path, tmp_path)
     print(error.value, flush=True)
-    assert "XM4" in str(error.value) and "ng = 22 would fit" in str(error.value)
 
 
 def test_odd_finger_count_fails(tmp_path):
@@ -292,7 +300,8 @@ def test_finger_is_never_re_split():
 
 
 def column_device(name, kind, drain, gate, source, w):
-    return Device(name=name, kind=kind, nets={"d": drain, "g": gate, "s": source, "b": "VSS" if kind == "nmos" else "VDD"},
+    body = "VSS" if kind == "nmos" else "VDD"
+    return Device(name=name, kind=kind, nets={"d": drain, "g": gate, "s": source, "b": body},
                   w=w, l=130)
 
 
@@ -386,20 +395,6 @@ def test_converter_fingers_equal_the_schematic(converter):
     assert len(single) == 2
 
 
-@pytest.mark.parametrize("old, new, words", [
-    ("XP1 ab A VDD VDD sg13_lv_pmos w=1.12u", "XP1 ab A VDD VDD sg13_lv_pmos w=1.3u",
-     "XP1: a finger of 1.300 um does not fit the PMOS band"),
-    ("XN3 A VDD ad VSS sg13_lv_nmos w=0.74u", "XN3 A VDD ad VSS sg13_lv_nmos w=0.96u", "XN3/XP3: .* no room for two"),
-    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
-    ("XM2 X gate_n src VSS sg13_lv_nmos w=1.8u", "XM2 X gate_n src VSS sg13_lv_nmos w=2.0u", "XM1 and XM2 must be equal"),
-])
-def test_converter_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, words):
-    path = edited(tmp_path, "plk_c2d_1", old, new)
-    with pytest.raises(layout.LayoutError, match=words) as error:
-        layout.build("plk_c2d_1", path, tmp_path)
-    print(error.value, flush=True)
-
-
 def test_two_finger_column_holds_the_frame_and_contacts(tmp_path):
     row = kit_frame()
     canvas = Canvas("plk_columns_2")
@@ -465,16 +460,3 @@ def test_d2c_mirror_stands_over_the_tail():
     gap = mirror.bridge_box()[1] - tail.bridge_box()[3]
     print(f"mirror bridges {gap} nm over the tail bridges", flush=True)
     assert gap == 180 and tail.left < mirror.left < tail.right
-
-
-@pytest.mark.parametrize("old, new, words", [
-    ("w=4.0u l=0.13u ng=4", "w=4.4u l=0.13u ng=4",
-     "XM5, XM6: fingers of 1.100 um reach the tail's gate bridges below; the largest mirror finger over them is 1.000 um"),
-    ("w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM4: .* ng = 22 would fit"),
-    ("w=1.48u l=0.13u ng=2", "w=1.48u l=0.13u ng=4", "XN2: ng = 4, and a CMOS column draws one or two fingers"),
-    ("XM6 o m VDD VDD", "XM6 o A VDD VDD", "XM5 and XM6 must be the mirror from m to o"),
-])
-def test_d2c_device_that_the_layout_cannot_hold_fails(tmp_path, old, new, words):
-    path = edited(tmp_path, "plk_d2c_1", old, new)
-    with pytest.raises(layout.LayoutError, match=words):
-        layout.build("plk_d2c_1", path, tmp_path)
