@@ -27,7 +27,7 @@ xload1 n10 n10_n o1 o1_n VBN VDD 0 plk_cmlbuf_1
 xload2 n10 n10_n o2 o2_n VBN VDD 0 plk_cmlbuf_1
 
 .control
-* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
 tran 5p 7.25n
 
 * Find an edge of the tenth output in each direction from the middle of its extremes

@@ -21,7 +21,7 @@ op
 let tail_ua = i(Vtail)*1e6
 echo "tail_ua = $&tail_ua"
 
-* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
 tran 2p 5.5n
 let half = v(VDD)[0]/2
 

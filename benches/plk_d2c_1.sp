@@ -49,7 +49,7 @@ echo "tail_ua = $&tail_a1_ua"
 echo "tail_ua = $&tail_a0_ua"
 
 * Keep the last five periods, after the chain has settled
-* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
 tran 5p 8.25n 3n
 let half = v(VDD)[0]/2
 

@@ -53,7 +53,7 @@ echo "fo2_static_a1_na = $&fo2_static_a1_na"
 
 * Run the pattern
 alter Vin dc = 0
-* Stop off the source's edges; on an extracted plk_c2d_1, ngspice stalled at an edge that fell on the stop time
+* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
 tran 1p 8.25n
 let half = v(VDD)[0]/2
 
