@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
-CELLS = ["plk_bias_1", "plk_cmlbuf_1", "plk_c2d_1", "plk_d2c_1"]
+CELLS = ["plk_bias_1", "plk_cmlbuf_1", "plk_cmllat_1", "plk_c2d_1", "plk_d2c_1"]
 
 LIMITS = ROOT / "signoff" / "plisk.limits.toml"
 
