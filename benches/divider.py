@@ -12,7 +12,7 @@ from pathlib import Path
 CLOCKS_GHZ = (1, 2, 3, 4, 5, 6, 8, 10, 12)
 
 # Input periods that the deck runs at each clock, and the last ones that are judged
-PERIODS = 24
+PERIODS = 16
 WINDOW = 8
 
 # Self-oscillation window in s
@@ -226,11 +226,12 @@ def divides(wave, clock_ghz):
     start = end - WINDOW * period
     swing = swing_mv(times, wave.q, start, end)
 
-    # Take the rate of Q from all its crossings in the window
+    # Take the rate of Q from its rising crossings, which a skew between its edges does not move
     toggles = [time for time in crossings(times, signal) if time >= start]
+    rises = [time for time in crossings(times, signal, rising=True) if time >= start]
     ratio = None
-    if len(toggles) >= 2:
-        ratio = 2 * (toggles[-1] - toggles[0]) / (len(toggles) - 1) / period
+    if len(rises) >= 2:
+        ratio = (rises[-1] - rises[0]) / (len(rises) - 1) / period
 
     # Check that the clock reached the latches at its rate
     ticks = [time for time in crossings(times, wave.clock, rising=True) if time >= start]
@@ -255,16 +256,6 @@ def divides(wave, clock_ghz):
     return swing, ratio, None
 
 
-def highest_clock(judged):
-    """Highest clock before the first that fails, or None where the list does not bracket it."""
-    passing = None
-    for clock_ghz, reason in judged:
-        if reason is not None:
-            return passing
-        passing = clock_ghz
-    return None
-
-
 def measure(folder, mode):
     """Every figure of a run folder as (name, value or None), in print order."""
     folder = Path(folder)
@@ -277,8 +268,8 @@ def measure(folder, mode):
     sof = self_oscillation(wave)
     figures = [(name, sof.get(name)) for name in ("sof_swing_mv", "sof_least_swing_mv", "sof_ghz", "sof_fft_ghz")]
 
-    # Highest input clock
-    judged = []
+    # Search upward and stop at the first clock that fails, which the CML deck also runs last
+    passing = None
     for clock_ghz in CLOCKS_GHZ:
         path = folder / f"divider_{clock_ghz}ghz.txt"
         wave = Waveform(read(path, HEADERS[mode, "clock"]), mode, FMAX_SWING_MV)
@@ -287,8 +278,14 @@ def measure(folder, mode):
         progress(f"at {clock_ghz} GHz Q swings {swing:.1f} mV and {shown}: {reason or 'passes'}")
         figures.append((f"fmax_swing_{clock_ghz}ghz_mv", swing))
         figures.append((f"fmax_ratio_{clock_ghz}ghz", ratio))
-        judged.append((clock_ghz, reason))
-    figures.append(("fmax_ghz", highest_clock(judged)))
+        if reason is not None:
+            figures.append(("fmax_ghz", passing))
+            return figures
+        passing = clock_ghz
+
+    # Report no clock where the last one still passes
+    progress(f"every clock up to {CLOCKS_GHZ[-1]} GHz passes")
+    figures.append(("fmax_ghz", None))
     return figures
 
 

@@ -27,6 +27,7 @@ Ikick q1 0 pulse(0 100u 100p 10p 10p 100p 1)
 .control
 set wr_singlescale
 set wr_vecnames
+save v(q2) v(q2_n) v(ck) v(ck_n)
 
 * Run the self-oscillation
 * Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
@@ -34,7 +35,7 @@ tran 2p 25.25n
 wrdata divider_sof.txt v(q2) v(q2_n)
 
 * Clock the divider at each rate, lowest first
-* Each run holds 24 input periods at 50 points a period, and divider.py judges the last 8. The stop
+* Each run holds 16 input periods at 25 points a period, and divider.py judges the last 8. The stop
 * falls a quarter period later, off the source's edges.
 set clocks = ( 1 2 3 4 5 6 8 10 12 )
 alterparam swing = 0.3
@@ -42,11 +43,23 @@ foreach clock $clocks
   alterparam clock = $clock
   reset
   let period = 1e-9/$clock
-  let step = period/50
-  let stop = 24.25*period
-  echo "clocking the divider at $clock GHz"
+  let step = period/25
+  let stop = 16.25*period
   tran $&step $&stop
   wrdata divider_{$clock}ghz.txt v(ck) v(ck_n) v(q2) v(q2_n)
+
+  * Read the swing over the last 8 periods, from vectors of the new plot
+  let end = 16.25e-9/$clock
+  let start = end - 8e-9/$clock
+  meas tran high max v(q2) from=$&start to=$&end
+  meas tran low min v(q2) from=$&start to=$&end
+  let swing = 1000*(high - low)
+  echo "at $clock GHz Q swings $&swing mV"
+
+  * Stop at the first clock under 250 mV, since divider.py counts no clock above it
+  if swing < 250
+    break
+  end
 end
 .endc
 .end

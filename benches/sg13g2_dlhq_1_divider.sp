@@ -32,6 +32,7 @@ Ikick q1 0 pulse(0 100u 100p 10p 10p 100p 1)
 .control
 set wr_singlescale
 set wr_vecnames
+save v(q2) v(ck) v(VDD)
 
 * Run with the clock held
 * Run to 40 ns, because this ring runs near 0.5 GHz at slow and the window from 20 ns must hold at least
@@ -41,7 +42,7 @@ tran 2p 40.25n
 wrdata divider_sof.txt v(q2) v(VDD)
 
 * Clock the divider at each rate, lowest first
-* Each run holds 24 input periods at 50 points a period, and divider.py judges the last 8. The stop
+* Each run holds 16 input periods at 25 points a period, and divider.py judges the last 8. The stop
 * falls a quarter period later, off the source's edges.
 set clocks = ( 1 2 3 4 5 6 8 10 12 )
 alterparam held = 0
@@ -49,9 +50,8 @@ foreach clock $clocks
   alterparam clock = $clock
   reset
   let period = 1e-9/$clock
-  let step = period/50
-  let stop = 24.25*period
-  echo "clocking the divider at $clock GHz"
+  let step = period/25
+  let stop = 16.25*period
   tran $&step $&stop
   wrdata divider_{$clock}ghz.txt v(ck) v(q2) v(VDD)
 end

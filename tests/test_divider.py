@@ -156,7 +156,7 @@ def test_fmax_stops_at_the_first_failure(tmp_path, failing, fmax):
 
 @pytest.mark.parametrize("case, fmax, reason", [
     ("shift8", 5, "passes"),
-    ("shift12", 4, "Q holds for 1.12 input periods"),
+    ("shift12", 4, "Q holds for"),
     ("stops", 4, "Q stops toggling at an end of the window"),
     ("clock101", 5, "passes"),
     ("clock103", 4, "the clock at the latches runs at 5.15 GHz"),
@@ -165,7 +165,17 @@ def test_fmax_toggle_and_clock_tolerances(tmp_path, case, fmax, reason):
     # One toggle of Q moved by 8 or 12% of a period, against 10%, and the clock 1 or 3% fast, against 2%
     found, result = measured(tmp_path, clocks={5: case, 6: "swing240"})
     assert f"at 5 GHz Q swings 300.0 mV and divides by 2.000: {reason}" in result.stderr
+    if case == "shift12":
+        assert re.search(r"Q holds for (0\.88|1\.12) input periods between toggles", result.stderr)
     assert found["fmax_ghz"] == fmax
+
+
+def test_fmax_needs_no_run_past_the_first_failure(tmp_path):
+    # The CML deck stops after the first clock under 250 mV
+    found, result = measured(tmp_path, clocks={5: "swing240", 6: None, 8: None, 10: None, 12: None})
+    assert found["fmax_ghz"] == 4
+    assert "fmax_swing_5ghz_mv" in found
+    assert "fmax_swing_6ghz_mv" not in result.stdout
 
 
 def test_fmax_fails_without_the_clock_at_the_latches(tmp_path):
@@ -206,7 +216,7 @@ def test_unreadable_self_oscillation_fails(tmp_path, case, reason):
 
 @pytest.mark.parametrize("clocks, reason", [
     ({6: None}, "divider_6ghz.txt: no such file"),
-    ({6: "short"}, "ends after 20.2 input periods, not 24"),
+    ({6: "short"}, "ends after 12.3 input periods, not 16"),
 ])
 def test_missing_or_short_clock_run_fails(tmp_path, clocks, reason):
     result = post(str(run_folder(tmp_path, clocks=clocks)))
@@ -241,9 +251,9 @@ def test_cmos_ring_and_clock(tmp_path):
     assert found["sof_fft_ghz"] == pytest.approx(0.9, rel=0.02)
     assert found["sof_swing_mv"] == pytest.approx(1200, abs=1)
 
-    # Q of 0.79 VDD misses 0.8 VDD at 4 GHz, before clocks that pass
+    # Q of 0.79 VDD misses 0.8 VDD at 4 GHz
+    assert found["fmax_swing_3ghz_mv"] == pytest.approx(1200, abs=0.01)
     assert found["fmax_swing_4ghz_mv"] == pytest.approx(948, abs=0.01)
-    assert found["fmax_swing_5ghz_mv"] == pytest.approx(1200, abs=0.01)
     assert found["fmax_ghz"] == 3
 
 

@@ -14,7 +14,7 @@ SOF_FINE = [19.5e-9 + k * 20e-12 for k in range(288)]
 SOF_TIMES = SOF_COARSE + SOF_FINE
 
 # Input periods of a clocked file, on a grid of eight points a period
-PERIODS = 24.25
+PERIODS = 16.25
 GRID = 8
 
 
@@ -61,7 +61,7 @@ def clocked(name, ghz, toggle=2, swing_mv=300, clock=1.0, shift=0.0, stop=None, 
             cmos=False, level=1.0):
     """Clocked file, times in input periods.
 
-    Q toggles every toggle / 2 periods from 7/8 (None holds it), the toggle nearest 20 moves by shift
+    Q toggles every toggle / 2 periods from 7/8 (None holds it), the toggle nearest 12 moves by shift
     and none starts after stop. The clock runs at clock times the listed rate (0 holds it). Every edge
     takes 1/8 of a period.
     """
@@ -74,7 +74,7 @@ def clocked(name, ghz, toggle=2, swing_mv=300, clock=1.0, shift=0.0, stop=None, 
         edges.append(moment)
         moment += toggle / 2
     if shift:
-        nearest = min(range(len(edges)), key=lambda index: abs(edges[index] - 20))
+        nearest = min(range(len(edges)), key=lambda index: abs(edges[index] - 12))
         edges[nearest] += shift
 
     rows = []
@@ -126,12 +126,12 @@ def main():
     clocked("no_clock_5ghz.txt", 5, clock=0)
     for percent in (8, 12):
         clocked(f"shift{percent}_5ghz.txt", 5, shift=percent / 100, grid=16)
-    clocked("stops_5ghz.txt", 5, stop=22.9)
+    clocked("stops_5ghz.txt", 5, stop=14.9)
     for percent in (1, 3):
         clocked(f"clock{100 + percent}_5ghz.txt", 5, clock=1 + percent / 100, grid=16)
     for ghz in (10, 12):
         clocked(f"stuck_{ghz}ghz.txt", ghz, toggle=None)
-    clocked("short_6ghz.txt", 6, periods=20.25)
+    clocked("short_6ghz.txt", 6, periods=12.25)
 
     # Kit divider, rail to rail
     ring("cmos_sof_ring.txt", 0.9, 1200, cmos=True)

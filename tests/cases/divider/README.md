@@ -5,7 +5,7 @@ Every `.txt` file here is written by `generate.py` (run `python3 generate.py` in
 | Files | Content |
 |---|---|
 | `sof_*.txt` | Q and Q_N of latch 2 with CK equal to CK_N, CML levels |
-| `NAME_Fghz.txt` | the clock and Q, Q_N of latch 2 for an input clock of F GHz, 24.25 input periods |
+| `NAME_Fghz.txt` | the clock and Q, Q_N of latch 2 for an input clock of F GHz, 16.25 input periods |
 | `cmos_*.txt` | the same for the kit divider, Q and VDD rail to rail |
 
 `cmllat_tanh.sp` and `kit_tanh.sp` are hand-written stand-ins for `plk_cmllat_1`, `sg13g2_dlhq_1` and `sg13g2_inv_1`, used to run both decks end to end without the kit's models.
