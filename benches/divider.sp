@@ -48,7 +48,8 @@ foreach clock $clocks
   tran $&step $&stop
   wrdata divider_{$clock}ghz.txt v(ck) v(ck_n) v(q2) v(q2_n)
 
-  * Read the swing over the last 8 periods, from vectors of the new plot
+  * Read the swing over the last 8 periods
+  * The window is set again here, because tran leaves the vectors above in the previous plot.
   let end = 16.25e-9/$clock
   let start = end - 8e-9/$clock
   meas tran high max v(q2) from=$&start to=$&end

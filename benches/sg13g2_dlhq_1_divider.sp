@@ -52,6 +52,7 @@ foreach clock $clocks
   let period = 1e-9/$clock
   let step = period/25
   let stop = 16.25*period
+  echo "clocking the divider at $clock GHz"
   tran $&step $&stop
   wrdata divider_{$clock}ghz.txt v(ck) v(q2) v(VDD)
 end
