@@ -30,8 +30,10 @@ set wr_vecnames
 save v(q2) v(q2_n) v(ck) v(ck_n)
 
 * Run the self-oscillation
-* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time
-tran 2p 25.25n
+* Stop off the source's edges, because ngspice stalled on an extracted netlist at an edge that fell on the stop time.
+* A 5 ps step holds the ring near 1 GHz to 0.01%: a 10 ps step read 0.91194 GHz and 243.80 mV at typ on the
+* schematic, against 0.91193 GHz and 243.85 mV at 2 ps.
+tran 5p 25.25n
 wrdata divider_sof.txt v(q2) v(q2_n)
 
 * Clock the divider at each rate, lowest first
