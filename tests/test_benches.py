@@ -130,14 +130,14 @@ def test_zero_replica_reports_no_tail_match(tmp_path):
 
 @pytest.mark.parametrize("t_step, settle, holds", [("198n", 199.8, True), ("199n", 200.8, False)])
 def test_settle_limit(tmp_path, t_step, settle, holds):
-    found, _ = run("plk_bias_1", tmp_path, ["bias_settle.sp"], v_final=0.2, t_step=t_step)
+    found, _ = run("plk_bias_1", tmp_path, ["bias_settle.sp", "latch_held.sp"], v_final=0.2, t_step=t_step)
     assert found["settle_ns"] == pytest.approx(settle, abs=0.01)
     assert (found["settle_ns"] <= limit("plk_bias_1_settle", "max")) == holds
     assert found["tail_ua"] == pytest.approx(200, rel=1e-4)
 
 
 def test_vbn_that_never_moves_reports_no_settle(tmp_path):
-    found, output = run("plk_bias_1", tmp_path, ["bias_flat.sp"])
+    found, output = run("plk_bias_1", tmp_path, ["bias_flat.sp", "latch_held.sp"])
     assert "settle_ns" not in found
     assert "settle_ns = " in output
 
