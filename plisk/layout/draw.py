@@ -77,6 +77,11 @@ class Canvas:
             else:
                 raise ValueError(f"Metal2 from ({x1}, {y1}) to ({x2}, {y2}) is neither horizontal nor vertical")
 
+    def jog(self, x, y1, y2):
+        """Vertical Metal2 at x joining the horizontal tracks at y1 and y2, flush with their outer edges."""
+        low, high = sorted((y1, y2))
+        self.box("Metal2", x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2)
+
     def pin(self, net, layer, x1, y1, x2, y2):
         self.box(layer, x1, y1, x2, y2)
         self.box(f"{layer}.pin", x1, y1, x2, y2)
@@ -380,6 +385,45 @@ class FingerRow:
         if via:
             self.canvas.via(x, y)
 
+    def join(self, drains=None, gates=None, source=None):
+        """Metal2 tracks that join the units by net, and the (x1, x2) of each, keyed by (net, y).
+
+        drains maps an inner net to its track over the diffusion (0 or 1). gates maps a gate net to the y of its
+        track, reached by a via on the bridge at the gate row and on a stub above it. source is the y of the track
+        over the outer columns.
+        """
+        spans = {}
+
+        def reach(net, x, y):
+            low, high = spans.get((net, y), (x, x))
+            spans[(net, y)] = (min(low, x), max(high, x))
+
+        for index, (gate, inner) in enumerate(self.units):
+            x = self.inner(index)
+            if drains and inner in drains:
+                reach(inner, x, self.column_to_track(x, drains[inner]))
+            if gates and gate in gates:
+                y = gates[gate]
+                if y == self.y(self.gate_row):
+                    self.bridge_via(index)
+                else:
+                    self.bridge_up(index, y)
+                reach(gate, x, y)
+        if source is not None:
+            for column in self.outers():
+                self.column_up(column, source)
+                reach(self.outer, column, source)
+        for (net, y), (x1, x2) in spans.items():
+            self.canvas.track(y, x1, x2)
+        return spans
+
+    def tie_bridges(self, y):
+        """Metal1 from every bridge to y, as wide as its contacts, so that a rail takes it without a notch."""
+        span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
+        for index in range(len(self.units)):
+            x = self.inner(index)
+            self.canvas.box("Metal1", x - span // 2, self.y(self.gate_row), x + span // 2, y)
+
     def strap(self):
         """Metal1 along the gate row joining every bridge."""
         span = self.gate_contacts * CONT_PITCH - RULES["Cnt.b"]
@@ -428,7 +472,7 @@ def bridges_clash(first, second):
     return distance(first.bridge_box(), second.bridge_box()) < RULES["Gat.b"]
 
 
-def grid_pin(canvas, net, x, bottom, turn, top):
+def grid_pin(canvas, net, x, bottom, turn, top, width=CONT):
     """Metal1 from a stub at x up to `turn`, across to the nearest site column and up to a pin ending at `top`."""
     grid = round(x / SITE) * SITE
     half = CONT // 2
@@ -439,8 +483,26 @@ def grid_pin(canvas, net, x, bottom, turn, top):
     else:
         canvas.box("Metal1", x - half, bottom, x + half, turn + CONT)
         canvas.box("Metal1", min(x, grid) - half, turn, max(x, grid) + half, turn + CONT)
-    canvas.pin(net, "Metal1", grid - half, turn, grid + half, top)
+    canvas.pin(net, "Metal1", grid - width // 2, turn, grid + width // 2, top)
     return grid
+
+
+def levels(rows, frame):
+    """y of the Metal2 levels over finger rows, from the first one that a source column reaches past the highest
+    bridge Metal1 (M1.b under its via) up to the last whose via keeps M1.b under the VDD rail."""
+    bridge_top = max(row.y(row.gate_row) + CONT // 2 + RULES["M1.c1"] for row in rows)
+    first = bridge_top + RULES["M1.b"] + VIA_PAD_LONG // 2
+    last = frame.height - frame.rail // 2 - RULES["M1.b"] - VIA_PAD_LONG // 2
+    return tuple(range(first, last + 1, TRACK_PITCH))
+
+
+def riser(canvas, x, bottom, top, vias=(), width=CONT):
+    """Metal1 column at x from bottom to top with a via at each y of vias; returns its box."""
+    box = (x - width // 2, bottom, x + width // 2, top)
+    canvas.box("Metal1", *box)
+    for y in vias:
+        canvas.via(x, y)
+    return box
 
 
 class Resistor:
@@ -450,6 +512,10 @@ class Resistor:
     HEAD_CONT = 200
     HEAD_METAL = (130, 430)
     IMPLANT = 180
+
+    # Head centre from the body end, and the reach of the implant past it
+    CENTRE = (HEAD_METAL[0] + HEAD_METAL[1]) // 2
+    REACH = HEAD + IMPLANT
 
     def __init__(self, canvas, x, y, width, length):
         self.x, self.y, self.width, self.length = x, y, width, length
