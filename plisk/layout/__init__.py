@@ -3,10 +3,10 @@
 from pathlib import Path
 
 from .. import kit
-from . import bias, c2d, cmlbuf, d2c, netlist
+from . import bias, c2d, cmlbuf, cmllat, d2c, netlist
 from .draw import kit_frame
 
-GENERATORS = {module.CELL: module for module in (bias, cmlbuf, c2d, d2c)}
+GENERATORS = {module.CELL: module for module in (bias, cmlbuf, cmllat, c2d, d2c)}
 
 
 class LayoutError(kit.KitError):
