@@ -99,6 +99,7 @@ def units_drawn(rows):
 
 def test_frames_as_declared():
     assert layout.GENERATORS["plk_cmlbuf_1"].FRAME == "compact"
+    assert layout.GENERATORS["plk_cmllat_1"].FRAME == "compact"
     assert layout.GENERATORS["plk_bias_1"].FRAME == "full"
 
 
@@ -202,6 +203,18 @@ def test_finger_too_wide_fails(tmp_path, old, new, words):
     ("plk_d2c_1", "w=1.48u l=0.13u ng=2", "w=1.48u l=0.13u ng=4",
      "XN2: ng = 4, and a CMOS column draws one or two fingers"),
     ("plk_d2c_1", "XM6 o m VDD VDD", "XM6 o A VDD VDD", "XM5 and XM6 must be the mirror from m to o"),
+    ("plk_cmllat_1", "XM4 Q Q_N sq VSS sg13_lv_nmos w=12.6u", "XM4 Q Q_N sq VSS sg13_lv_nmos w=12.0u",
+     "XM3 and XM4 must be the equal, cross-coupled quad"),
+    ("plk_cmllat_1", "XM6 sq cks_n tail VSS", "XM6 sq cks_n sd VSS", "XM5 and XM6 must steer the tail"),
+    ("plk_cmllat_1", "XM11 ct VBN VSS VSS sg13_lv_nmos w=19.8u l=0.3u ng=22",
+     "XM11 ct VBN VSS VSS sg13_lv_nmos w=21.6u l=0.3u ng=24", "XM11 no wider than XM7"),
+    ("plk_cmllat_1", "w=19.8u l=0.3u ng=22", "w=19.8u l=0.3u ng=18", "XM7: .* ng = 22 would fit"),
+    ("plk_cmllat_1", " sd VSS sg13_lv_nmos w=7.2u l=0.13u ng=8", " sd VSS sg13_lv_nmos w=7.2u l=0.13u ng=12",
+     "XM1: .* narrower than the 0.740 um"),
+    ("plk_cmllat_1", "XR3 cm cks VSS rppd w=0.5e-6 l=3.0e-6", "XR3 cm cks VSS rppd w=0.5e-6 l=6.0e-6",
+     "XR3 and XR4 do not fit over the clock pair"),
+    ("plk_cmllat_1", "XR1 VDD Q VSS rppd w=0.5e-6 l=3.0e-6", "XR1 VDD Q VSS rppd w=0.5e-6 l=8.0e-6",
+     "no place over the quad for XR1 and XR2"),
 ])
 def test_device_that_the_layout_cannot_hold_fails(tmp_path, cell, old, new, words):
     path = edited(tmp_path, cell, old, new)
@@ -460,3 +473,121 @@ def test_d2c_mirror_stands_over_the_tail():
     gap = mirror.bridge_box()[1] - tail.bridge_box()[3]
     print(f"mirror bridges {gap} nm over the tail bridges", flush=True)
     assert gap == 180 and tail.left < mirror.left < tail.right
+
+
+# Latch: compact frame, pins and router access
+
+LATCH = "plk_cmllat_1"
+LATCH_WIDTH = 68640
+LATCH_SIGNALS = {"D", "D_N", "CK", "CK_N", "Q", "Q_N"}
+
+# A router reaches a Metal1 pin through a Via1 whose Metal2 endcaps (V1.a + 2 M2.c1) keep M2.b from other Metal2
+VIA_REACH = 190 + 2 * 50
+METAL2_SPACE = 210
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    gds, lef = build(LATCH, tmp_path_factory.mktemp("cmllat"))
+    return gds
+
+
+def open_stretch(pin, metal2):
+    """Longest run of a vertical pin box, in nm, that lies at least METAL2_SPACE from every Metal2 box."""
+    blocked = db.Region([db.Box(box.left - METAL2_SPACE, box.bottom - METAL2_SPACE, box.right + METAL2_SPACE,
+                                box.top + METAL2_SPACE) for box in metal2]).merged()
+    free = (db.Region(pin) - blocked).merged()
+    return max((piece.bbox().height() for piece in free.each() if piece.bbox().width() == pin.width()), default=0)
+
+
+def metal2_boxes(gds, cell):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return [shape.bbox() for shape in ly.cell(cell).shapes(ly.layer(10, 0)).each()]
+
+
+@pytest.mark.parametrize("gap, reaches", [(VIA_REACH + 2 * METAL2_SPACE, True), (VIA_REACH + 2 * METAL2_SPACE - 5, False)])
+def test_open_stretch_at_the_limit(gap, reaches):
+    # Two Metal2 tracks across a pin leave a gap between them; a via fits exactly when the gap is its reach and M2.b twice
+    pin = db.Box(-105, 900, 105, 1100 + gap)
+    metal2 = [db.Box(-1000, 800, 1000, 1000), db.Box(-1000, 1000 + gap, 1000, 1200 + gap)]
+    stretch = open_stretch(pin, metal2)
+    print(f"gap {gap} nm leaves {stretch} nm open", flush=True)
+    assert (stretch >= VIA_REACH) == reaches
+
+
+def test_open_stretch_of_a_covered_pin_is_zero():
+    assert open_stretch(db.Box(0, 0, 210, 1000), [db.Box(-500, -500, 700, 1500)]) == 0
+
+
+def test_latch_frame_and_contacts(latch):
+    print("checking the row frame and contacts of plk_cmllat_1", flush=True)
+    assert layout.GENERATORS[LATCH].FRAME == "compact"
+    assert frame.check(latch, LATCH, "compact") == []
+    assert contacts.check(latch, LATCH) == []
+
+
+def test_latch_width(latch):
+    ly = db.Layout()
+    ly.read(str(latch))
+    box = db.Region(ly.cell(LATCH).begin_shapes_rec(ly.layer(189, 4))).bbox()
+    print(f"width {box.width()} nm, {box.width() // SITE} sites", flush=True)
+    assert box.width() == LATCH_WIDTH
+
+
+def test_latch_pins_on_the_grid_and_reachable(latch):
+    found = pins(latch, LATCH)
+    assert set(found) == LATCH_SIGNALS | {"VBN", "VDD", "VSS"}
+    metal2 = metal2_boxes(latch, LATCH)
+    for name in sorted(LATCH_SIGNALS):
+        for box in found[name]:
+            stretch = open_stretch(box, metal2)
+            print(f"{name} at x = {box.center().x} nm, {box.width()} by {box.height()} nm, {stretch} nm open above",
+                  flush=True)
+            assert box.center().x % SITE == 0, f"{name} is off the {SITE} nm grid"
+            assert box.width() >= 210, f"{name} is narrower than a Via1 with its Metal1 enclosure"
+            assert stretch >= VIA_REACH, f"{name} has no room for a via from above"
+
+    # Expect VBN upright on Metal2, on a site column
+    ly = db.Layout()
+    ly.read(str(latch))
+    vbn = [shape.bbox() for shape in ly.cell(LATCH).shapes(ly.layer(10, 2)).each()]
+    assert len(vbn) == 1 and vbn[0].center().x % SITE == 0 and vbn[0].height() > vbn[0].width()
+
+
+def test_latch_labels_inner_nets(latch):
+    ly = db.Layout()
+    ly.read(str(latch))
+    labels = {shape.text.string for shape in ly.cell(LATCH).shapes(ly.layer(10, 25)).each() if shape.is_text()}
+    print(sorted(labels), flush=True)
+    assert {"tail", "sd", "sq", "cks", "cks_n"} <= labels
+
+
+def test_latch_fingers_equal_the_schematic():
+    rows = layout.generate(LATCH, CASES / f"{LATCH}.spice")[2]
+    ports, devices = netlist.read(CASES / f"{LATCH}.spice", LATCH)
+    drawn = units_drawn(rows)
+    print(drawn, flush=True)
+    for name, count in drawn.items():
+        assert count == sum(devices[part].ng for part in name.split("/")), name
+    assert {part for name in drawn for part in name.split("/")} == {name for name in devices if name[1] == "M"}
+
+    # Expect each half of the pair and the quad on every other unit, and the clock pair's halves at their own counts
+    for name, first, second in (("XM1/XM2", "XM1", "XM2"), ("XM3/XM4", "XM3", "XM4")):
+        gates = [unit[0] for unit in rows[name].units]
+        assert gates[0::2] == [devices[first].nets["g"]] * (devices[first].ng // 2)
+        assert gates[1::2] == [devices[second].nets["g"]] * (devices[second].ng // 2)
+    clock = Counter(unit[0] for unit in rows["XM5/XM6"].units)
+    assert clock == {devices["XM5"].nets["g"]: devices["XM5"].ng // 2, devices["XM6"].nets["g"]: devices["XM6"].ng // 2}
+
+
+def test_latch_tails_share_their_bridges(latch):
+    # Each XM11 unit stands on an XM7 unit's bridge, so four gates share one bridge and its three contacts
+    rows = layout.generate(LATCH, CASES / f"{LATCH}.spice")[2]
+    lower, upper = rows["XM7"], rows["XM11"]
+    shared = [finger for finger in contacts.fingers(latch, LATCH) if finger.length == lower.length
+              and finger.expected["gate"] == gate_contacts(lower.length) / 4]
+    print(f"{len(shared)} tail gates on shared bridges, {len(upper.units)} mirrored units", flush=True)
+    assert len(shared) == 4 * len(upper.units) > 0
+    assert [upper.inner(index) for index in range(len(upper.units))] == \
+        [lower.inner(index) for index in range(len(upper.units))]
