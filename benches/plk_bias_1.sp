@@ -32,10 +32,16 @@ C9 w9 0 {csection}
 R10 w9 w10 {rsection}
 C10 w10 0 {csection}
 
-* Unit tails along the wire, drains at the replica tail drain voltage
-* The latch is not drawn yet, so the drains follow the replica's own tail drain (rt), which the
-* replica copies from the latch stack in hold.
-Ert td 0 xdut.rt 0 1
+* Latch in hold with Q high, on a bias cell of its own so that VBN under test carries the 16 tails alone
+xbias_latch vbn_latch VDD 0 plk_bias_1
+Vck ck 0 {vdd-0.3}
+Vck_n ck_n 0 {vdd}
+xlatch VDD VDD ck ck_n q q_n vbn_latch VDD 0 plk_cmllat_1
+* Pull Q_N down by 1 uA so that the latch leaves its balanced point for Q high
+Ipick q_n 0 1u
+
+* Unit tails along the wire, drains at the latch's tail drain voltage in hold
+Ert td 0 xlatch.tail 0 1
 XM1 td w1 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 XM2 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
 XM3 td w2 0 0 sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
@@ -67,8 +73,13 @@ meas tran settle when deviation=0.01 cross=last
 let settle_ns = settle*1e9
 echo "settle_ns = $&settle_ns"
 
-* Read the unit tail current
+* Read the unit tail current, the latch's tail drain and its state
 meas tran tail avg i(Vunit) from=350n to=400n
+meas tran latch_tail_v avg v(xlatch.tail) from=350n to=400n
+let held = v(q) - v(q_n)
+meas tran held_v avg held from=350n to=400n
+let latch_held_mv = held_v*1000
+echo "latch_held_mv = $&latch_held_mv"
 let tail_ua = tail*1e6
 echo "tail_ua = $&tail_ua"
 .endc

@@ -46,8 +46,8 @@ N 200 -490 200 -470 {lab=rs}
 C {devices/lab_pin.sym} 200 -480 0 1 {name=l5 sig_type=std_logic lab=rs}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -440 0 0 {name=M2
 l=0.13u
-w=4.8u
-ng=6
+w=7.2u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -74,7 +74,7 @@ N 200 -330 200 -300 {lab=VSS}
 C {devices/lab_pin.sym} 200 -300 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 -640 0 0 {name=R2
 w=0.5e-6
-l=3.78e-6
+l=5.6e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -85,7 +85,7 @@ N 400 -610 400 -590 {lab=ckh}
 C {devices/lab_pin.sym} 400 -600 0 1 {name=l12 sig_type=std_logic lab=ckh}
 C {sg13g2_pr/rppd.sym} 400 -560 0 0 {name=R3
 w=0.5e-6
-l=4.75e-6
+l=2.93e-6
 model=rppd
 body=VSS
 spiceprefix=X
