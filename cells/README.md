@@ -135,7 +135,7 @@ These figures come from `plisk build plk_d2c_1` and the LEF that it writes.
 
 ## plk_bias_1
 
-The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.87 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
+The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.81 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -146,10 +146,10 @@ The bias cell holds a half-circuit replica of the latch stack and a one-stage am
 |---|---|---|---|---|---|---|
 | XR1 | rppd | VDD, rep, body VSS | 0.5 | 3.0 | | |
 | XM1 | sg13_lv_nmos | rep, VDD, rs | 8.8 | 0.13 | 10 | 0.88 |
-| XM2 | sg13_lv_nmos | rs, ckh, rt | 4.8 | 0.13 | 6 | 0.8 |
+| XM2 | sg13_lv_nmos | rs, ckh, rt | 7.2 | 0.13 | 8 | 0.9 |
 | XM3 | sg13_lv_nmos | rt, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
-| XR2 | rppd | VDD, ckh, body VSS | 0.5 | 3.78 | | |
-| XR3 | rppd | ckh, ref, body VSS | 0.5 | 4.75 | | |
+| XR2 | rppd | VDD, ckh, body VSS | 0.5 | 5.6 | | |
+| XR3 | rppd | ckh, ref, body VSS | 0.5 | 2.93 | | |
 | XR4 | rppd | ref, VSS, body VSS | 0.5 | 21.80 | | |
 | XM4 | sg13_lv_nmos | amp, rep, as | 2.0 | 0.5 | 4 | 0.5 |
 | XM5 | sg13_lv_nmos | VBN, ref, as | 2.0 | 0.5 | 4 | 0.5 |
@@ -162,7 +162,7 @@ Every device has m = 1. The topology is the planned one, with no added device. T
 
 The amplifier settles with `rep` below `ref` by 19 mV at typ and 10 mV at slow, so the product of tail current and load in the replica is 0.307 VDD at typ and 0.299 VDD at slow, not k VDD. This offset is part of every figure below, and k was chosen with it in place.
 
-The latch is not drawn yet. XM2 copies the latch's clock device, so it keeps its first width (4.8 um) until the latch is sized, and `ckh` stands for the high level of the latch's shifted clock. The latch must deliver that level (0.87 VDD) or the divider must be retuned to the latch's own level.
+XM2 copies the data-side clock device XM5 of plk_cmllat_1, and `ckh` copies the high level of the latch's shifted clock `cks`. In an operating point of the schematics with the latch transparent, `cks` sits at 0.803 VDD at typ and 0.814 VDD at slow, and `ckh` at 0.811 VDD and 0.812 VDD. XR2 and XR3 were set so that `ref` stayed where k had been chosen (0.7085 VDD at typ and 0.7105 VDD at slow, as before). The replica's data device XM1 keeps the width of the buffer's pair (8.8 um), not that of the latch's data pair (7.2 um), because the buffers' series devices were sized against this replica. With it, `rt` sits at 0.255 V at typ and 0.174 V at slow, and the latch's tail drain with the latch transparent at 0.247 V and 0.175 V.
 
 ## Sizing
 
@@ -174,9 +174,9 @@ Every pair with a CML input and every tail is sized at the densities of `kit/den
 | Replica data device | XM1 of plk_bias_1 | 175.5 | 0.0199 | 0.0252 | 0.0200 |
 | Tail, L = 0.3 um | XM4 of plk_cmlbuf_1 | 174.2 | 0.0088 | 0.0113 | 0.0100 |
 | Tail, L = 0.3 um | XM3 of plk_bias_1, unit tails of the benches | 175.5 | 0.0089 | 0.0112 | 0.0100 |
-| Replica clock device | XM2 of plk_bias_1 | 175.5 | 0.037 | 0.046 | 0.0168 (clock) |
+| Replica clock device | XM2 of plk_bias_1 | 175.5 | 0.024 | 0.031 | 0.0168 (clock) |
 
-The currents are the `tail_ua` figures of the results below. The tails were sized for the higher current of k = 0.33 and were not narrowed when k fell, so they run below the table's density with more overdrive margin. The replica clock device runs at 2.2 times the clock density of the table. It is left at its first width because it must copy the latch's clock device, which is not sized yet.
+The currents are the `tail_ua` figures of the results below. The tails were sized for the higher current of k = 0.33 and were not narrowed when k fell, so they run below the table's density with more overdrive margin. The replica clock device copies XM5 of the latch, which was sized by the divider bench (see plk_cmllat_1) and runs at 1.5 times the clock density of the table.
 
 The width of XM3 in the buffer sets how far the buffer tail current sits from the replica's, because the tail current follows its drain voltage strongly at slow, where the tail drain sits near 0.17 V. At 2.4 um in four fingers the worst tail of the chain is 0.7% (typ) and 1.2% (slow) from the replica. A wider XM3 raises the buffer tails above the replica's.
 
@@ -192,7 +192,7 @@ The chain swing must sit inside the cell swing rows (250 to 450 mV) at both corn
 | 4.75 | 0.291 | 381.6 | 317.8 |
 | 4.90 | 0.296 | 386.8 | 322.9 |
 
-k is read from `ref` in an operating point of the bias cell at typ. At typ the chain swing is 10 mV above the product of tail current and load, because the high level of the 1010 pattern overshoots VDD by that much.
+The table was made before the latch was sized, with XR2 at 3.78 um and the first replica clock device. XR2 and XR3 now hold `ckh` at the latch's level (see plk_bias_1), with XR2 + XR3 + XR4 at 30.33 um as before and `ref` unchanged to four digits. k is read from `ref` in an operating point of the bias cell at typ. At typ the chain swing is 10 mV above the product of tail current and load, because the high level of the 1010 pattern overshoots VDD by that much.
 
 ### Steering at 250 mV
 
