@@ -124,8 +124,8 @@ N 300 -400 330 -400 {lab=VSS}
 C {devices/lab_pin.sym} 330 -400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -400 0 0 {name=M6
 l=0.13u
-w=14.4u
-ng=16
+w=10.8u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -156,7 +156,7 @@ N 500 -240 530 -240 {lab=VSS}
 C {devices/lab_pin.sym} 530 -240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1100 -780 0 0 {name=R5
 w=0.5e-6
-l=1.8e-6
+l=1.9e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -211,8 +211,8 @@ N 1000 -560 1030 -560 {lab=VSS}
 C {devices/lab_pin.sym} 1030 -560 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -560 0 0 {name=M9
 l=0.13u
-w=8.8u
-ng=10
+w=10.8u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
