@@ -128,16 +128,25 @@ def test_zero_replica_reports_no_tail_match(tmp_path):
 
 # VBN settling
 
+# Latch whose tail drain the unit tails copy, held with Q high by the bench
+HELD_LATCH = {"latch_ua": 200, "latch_load": 1500, "latch_cap": "20f", "quad_gm": "2m", "tail_open": 0.25,
+              "tail_hold": 0.3, "clock_ua": 0}
+
+
 @pytest.mark.parametrize("t_step, settle, holds", [("198n", 199.8, True), ("199n", 200.8, False)])
 def test_settle_limit(tmp_path, t_step, settle, holds):
-    found, _ = run("plk_bias_1", tmp_path, ["bias_settle.sp"], v_final=0.2, t_step=t_step)
+    found, _ = run("plk_bias_1", tmp_path, ["bias_settle.sp", "latch_rc.sp"], v_final=0.2, t_step=t_step,
+                   **HELD_LATCH)
     assert found["settle_ns"] == pytest.approx(settle, abs=0.01)
     assert (found["settle_ns"] <= limit("plk_bias_1_settle", "max")) == holds
     assert found["tail_ua"] == pytest.approx(200, rel=1e-4)
 
+    # Q_N carries the bench's 1 uA pick besides the quad's current
+    assert found["latch_held_mv"] == pytest.approx((200e-6 + 1e-6) * 1500 * 1e3, rel=1e-4)
+
 
 def test_vbn_that_never_moves_reports_no_settle(tmp_path):
-    found, output = run("plk_bias_1", tmp_path, ["bias_flat.sp"])
+    found, output = run("plk_bias_1", tmp_path, ["bias_flat.sp", "latch_rc.sp"], **HELD_LATCH)
     assert "settle_ns" not in found
     assert "settle_ns = " in output
 
