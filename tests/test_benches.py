@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from conftest import figures
 
-from plisk import kit, sweep
+from plisk import kit, schematic, sweep
 
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
@@ -28,11 +28,22 @@ def limit(row, bound):
     return next(spec[bound] for spec in limits["spec"] if spec["name"] == row)
 
 
-def simulate(bench, folder, header, environment=None):
-    """Run a bench deck with header lines put after its title, as signoff does, and return its figures and output."""
+def own_limit(row, bound):
+    """A bound of the library's own rows in signoff/plisk.toml."""
+    rows = tomllib.loads((ROOT / "signoff" / "plisk.toml").read_text())
+    return next(spec[bound] for spec in rows["spec"] if spec["name"] == row)
+
+
+def simulate(bench, folder, header, environment=None, probe=()):
+    """Run a bench deck with header lines put after its title, as signoff does, and return its figures and output.
+
+    probe holds control lines for the deck's transient, with "TRAN" where the deck's own tran line stands."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     title, *body = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    if probe:
+        at = next(index for index, line in enumerate(body) if line.startswith("tran "))
+        body[at:at + 1] = [body[at] if line == "TRAN" else line for line in probe]
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join([title, *header, *body, ""]))
 
@@ -45,18 +56,18 @@ def simulate(bench, folder, header, environment=None):
     return found, output
 
 
-def run(bench, tmp_path, standins, **parameters):
+def run(bench, tmp_path, standins, nmos="nmos.sp", **parameters):
     """Run a bench deck on stand-in cells."""
     parameters.setdefault("vdd", 1.2)
     header = [f".param {name}={value}" for name, value in parameters.items()]
-    header += [f".include {CASES / name}" for name in ("nmos.sp", *standins)]
+    header += [f".include {CASES / name}" for name in (nmos, *standins)]
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     print(f"{bench}: ngspice with {', '.join(standins)} and {parameters}", flush=True)
     return simulate(bench, tmp_path, header)
 
 
-def run_on_kit(bench, tmp_path, corner):
-    """Run a bench deck on the committed netlists with the kit's models."""
+def run_on_kit(bench, tmp_path, corner, cells=None, probe=()):
+    """Run a bench deck on the committed netlists, or on the given ones, with the kit's models."""
     try:
         models = kit.ngspice_models()
         sweep.write_spiceinit(tmp_path)
@@ -69,13 +80,15 @@ def run_on_kit(bench, tmp_path, corner):
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
     ]
-    header += [f".include {LAYOUT / f'{cell}.spice'}" for cell in ("plk_bias_1", "plk_cmlbuf_1", "plk_c2d_1")]
+    if cells is None:
+        cells = [LAYOUT / f"{cell}.spice" for cell in ("plk_bias_1", "plk_cmlbuf_1", "plk_c2d_1")]
+    header += [f".include {path}" for path in cells]
     header.append(f".include {kit.ref('sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
 
     # The kit's .spiceinit names $PDK, which may point at another kit here
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
-    print(f"{bench}: ngspice at {corner} on the committed netlists", flush=True)
-    return simulate(bench, tmp_path, header, environment)
+    print(f"{bench}: ngspice at {corner} on {', '.join(Path(path).name for path in cells)}", flush=True)
+    return simulate(bench, tmp_path, header, environment, probe)
 
 
 # Figure reader
@@ -390,3 +403,119 @@ def test_converter_duty_end_to_end(tmp_path, t_rise, t_fall, duty):
     assert measured["duty_pct"] == pytest.approx(duty, abs=0.1)
     assert measured["duty_average_pct"] == pytest.approx(measured["duty_pct"], abs=0.1)
     assert not limit("plk_d2c_1_duty", "min") <= measured["duty_pct"] <= limit("plk_d2c_1_duty", "max")
+
+
+# Latch bench
+
+LATCH_SOURCES = ["bias_fixed.sp", "cmlbuf_rc.sp", *SOURCES]
+BUFFERS = {"replica_ua": 200, "tail_ua": 200, "load": 1500, "cap": "20f"}
+LATCH = {"latch_ua": 200, "latch_load": 1500, "latch_cap": "50f", "quad_gm": "2m",
+         "tail_open": 0.25, "tail_hold": 0.3, "clock_ua": 150}
+
+
+def repeated(output, name):
+    """Every value printed under one name, in the order printed."""
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)]
+
+
+def run_latch(tmp_path, standin="latch_rc.sp", **parameters):
+    return run("plk_cmllat_1", tmp_path, [*LATCH_SOURCES, standin], nmos="nmos_drain.sp", **(BUFFERS | parameters))
+
+
+def test_latch_matches_hand_values(tmp_path):
+    found, output = run_latch(tmp_path, **LATCH)
+
+    # Read the copy at its own drain voltage, transparent first, then in hold
+    assert repeated(output, "tail_ua") == pytest.approx([200 * 1.25, 200 * 1.3], rel=1e-4)
+    assert repeated(output, "supply_ua") == pytest.approx([200 + 150, 200 + 150], rel=1e-4)
+
+    # Swing by the current times the load
+    assert found["swing_mv"] == pytest.approx(200e-6 * 1500 * 1e3, rel=0.002)
+    assert found["settled_mv"] == pytest.approx(200e-6 * 1500 * 1e3, rel=0.002)
+
+    # Take ln 2 R C for every edge, since the stand-in switches at once. D edges come just after a
+    # source corner, where the step is short; CK edges come through five stages, and the deck's
+    # 10 ps step resolves them less closely.
+    hand = math.log(2) * 1500 * 50e-15 * 1e12
+    for edge in ("rise", "fall"):
+        assert found[f"delay_d_{edge}_ps"] == pytest.approx(hand, rel=0.015)
+        assert found[f"delay_ck_{edge}_ps"] == pytest.approx(hand, rel=0.04)
+
+
+@pytest.mark.parametrize("target", [150, 252, 248])
+def test_latch_regeneration_matches_exponential(tmp_path, target):
+    # Grow 20 mV as exp(t/tau) with tau = R C/(gm R - 1), clipped only past latch_ua/quad_gm = 400 mV
+    load, gm = 1500, 1e-3
+    tau = 10e-9 / math.log(target / 20)
+    cap = tau * (gm * load - 1) / load
+    found, output = run_latch(tmp_path, **(LATCH | {"latch_ua": 400, "quad_gm": gm, "latch_cap": cap}))
+    assert repeated(output, "regen_start_mv") == pytest.approx([20, 20], abs=0.05)
+    assert found["regen_mv"] == pytest.approx(target, rel=0.002)
+    assert (found["regen_mv"] >= limit("plk_cmllat_1_regen", "min")) == (target >= 250)
+
+
+@pytest.mark.parametrize("load, holds", [(1245, False), (1255, True), (2245, True), (2255, False)])
+def test_latch_swing_limits(tmp_path, load, holds):
+    found, _ = run_latch(tmp_path, **(LATCH | {"latch_load": load, "latch_cap": "20f"}))
+    assert found["swing_mv"] == pytest.approx(0.2 * load, abs=0.5)
+    inside = limit("plk_cmllat_1_swing", "min") <= found["swing_mv"] <= limit("plk_cmllat_1_swing", "max")
+    assert inside == holds
+
+
+@pytest.mark.parametrize("tail, holds", [(149, False), (151, True), (279, True), (281, False)])
+def test_latch_tail_limits(tmp_path, tail, holds):
+    # Both readings sit at a drain of 0.25 V, so the copy carries replica_ua times 1.25
+    found, output = run_latch(tmp_path, **(LATCH | {"tail_hold": 0.25, "replica_ua": tail / 1.25}))
+    tails = repeated(output, "tail_ua")
+    assert tails == pytest.approx([tail, tail], rel=1e-4)
+    inside = [limit("plk_cmllat_1_tail", "min") <= value <= limit("plk_cmllat_1_tail", "max") for value in tails]
+    assert inside == [holds, holds]
+
+
+@pytest.mark.parametrize("t_rise, t_fall", [(60, 30), (30, 60)])
+def test_latch_delay_takes_the_slower_edge(tmp_path, t_rise, t_fall):
+    found, _ = run_latch(tmp_path, "latch_skewed.sp", swing=0.3, t_rise=f"{t_rise}p", t_fall=f"{t_fall}p")
+    for path in ("d", "ck"):
+        assert found[f"delay_{path}_rise_ps"] == pytest.approx(t_rise, abs=3)
+        assert found[f"delay_{path}_fall_ps"] == pytest.approx(t_fall, abs=3)
+        slower = "rise" if t_rise > t_fall else "fall"
+        assert found[f"delay_{path}_ps"] == found[f"delay_{path}_{slower}_ps"]
+
+    # Its outputs are stiff and equal at balance, so the 20 mV source cannot set them apart
+    assert found["regen_start_mv"] < own_limit("plk_cmllat_1_regen_start", "min")
+
+
+def test_stuck_latch_reports_no_delay_or_regeneration(tmp_path):
+    found, output = run_latch(tmp_path, "latch_stuck.sp", latch_load=1500, latch_ua=200)
+    names = ["delay_d_rise_ps", "delay_d_fall_ps", "delay_d_ps", "delay_ck_rise_ps", "delay_ck_fall_ps",
+             "delay_ck_ps", "settled_mv", "regen_start_mv", "regen_mv"]
+    for name in names:
+        assert name not in found
+        assert f"{name} = " in output
+
+    # A stuck output still has a peak to peak, and it fails the swing row
+    assert found["swing_mv"] < limit("plk_cmllat_1_swing", "min")
+
+
+def test_garbled_latch_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="ngspice exited 1 on plk_cmllat_1"):
+        run_latch(tmp_path, "latch_garbled.sp", **LATCH)
+
+
+def test_latch_tail_copy_matches_the_device_on_the_kit(tmp_path):
+    # Read XM7's own current beside the copy, which only the schematic allows
+    netlists = tmp_path / "netlists"
+    try:
+        cells = [schematic.netlist(cell, out_dir=netlists) for cell in ("plk_bias_1", "plk_cmlbuf_1", "plk_c2d_1",
+                                                                         "plk_cmllat_1")]
+    except kit.KitError as error:
+        pytest.fail(str(error))
+    device = "@n.xheld.xm7.nsg13_lv_nmos[ids]"
+    probe = [f"save all {device}", "TRAN", f"let xm7 = {device}", "meas tran xm7_open find xm7 at=0",
+             "meas tran xm7_hold avg xm7 from=3n to=3.5n"]
+    found, output = run_on_kit("plk_cmllat_1", tmp_path, "typ", cells=cells, probe=probe)
+    tails = repeated(output, "tail_ua")
+    device_ua = [measured(output, "xm7_open") * 1e6, measured(output, "xm7_hold") * 1e6]
+    print(f"plk_cmllat_1 at typ: copy {tails} uA, XM7 {device_ua} uA")
+    assert tails == pytest.approx(device_ua, rel=1e-3)
+    assert tails[1] > tails[0]
