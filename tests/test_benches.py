@@ -519,3 +519,103 @@ def test_latch_tail_copy_matches_the_device_on_the_kit(tmp_path):
     print(f"plk_cmllat_1 at typ: copy {tails} uA, XM7 {device_ua} uA")
     assert tails == pytest.approx(device_ua, rel=1e-3)
     assert tails[1] > tails[0]
+
+
+# Headroom bench
+
+HEADROOM_SOURCES = ["bias_fixed.sp", "latch_nodes.sp", "tails_by_state.sp"]
+NODES = {"latch_ua": 200, "latch_load": 1500, "sd_open": 0.5, "sd_skew": 0, "sq_hold": 0.6, "sq_skew": 0,
+         "tail_open": 0.2, "tail_hold": 0.2, "cs_open": 0.45, "cs_hold": 0.45, "ct_open": 0.2, "ct_hold": 0.2}
+TAILS = {"buffer_ua": 240, "c2d_a1_ua": 240, "c2d_a0_ua": 240, "d2c_a1_ua": 240, "d2c_a0_ua": 240}
+
+
+def run_headroom(tmp_path, **parameters):
+    return run("headroom", tmp_path, HEADROOM_SOURCES, nmos="nmos_drain.sp", **({"replica_ua": 200} | parameters))
+
+
+# Two cases with every least value, and every largest tail deviation, in the other state
+LOWER = {
+    "first": {"sd_open": 0.5, "sd_skew": 0.02, "sq_hold": 0.6, "sq_skew": -0.03, "tail_open": 0.25, "tail_hold": 0.3,
+              "cs_open": 0.45, "cs_hold": 0.4, "ct_open": 0.2, "ct_hold": 0.22,
+              "buffer_ua": 230, "c2d_a1_ua": 252, "c2d_a0_ua": 230, "d2c_a1_ua": 260, "d2c_a0_ua": 230},
+    "second": {"sd_open": 0.55, "sd_skew": -0.02, "sq_hold": 0.5, "sq_skew": 0.03, "tail_open": 0.3,
+               "tail_hold": 0.25, "cs_open": 0.4, "cs_hold": 0.45, "ct_open": 0.22, "ct_hold": 0.05,
+               "buffer_ua": 250, "c2d_a1_ua": 245, "c2d_a0_ua": 228, "d2c_a1_ua": 250, "d2c_a0_ua": 215},
+}
+
+
+@pytest.mark.parametrize("case", LOWER)
+def test_headroom_matches_hand_values(tmp_path, case):
+    values = LOWER[case]
+    found, _ = run_headroom(tmp_path, latch_ua=200, latch_load=1500, **values)
+
+    # Take every drain-source voltage from the stand-in's nodes, with Q low at VDD - 0.3 V and the
+    # shifted clock low at 0.6 V. The first state of each pair is D high or Q high.
+    low = 1.2 - 200e-6 * 1500
+    sd = [values["sd_open"] + values["sd_skew"], values["sd_open"] - values["sd_skew"]]
+    sq = [values["sq_hold"] + values["sq_skew"], values["sq_hold"] - values["sq_skew"]]
+    tail = [values["tail_open"], values["tail_hold"]]
+    cs = [values["cs_open"], values["cs_hold"]]
+    ct = [values["ct_open"], values["ct_hold"]]
+    hand = {
+        "data_pair_vds_mv": low - max(sd),
+        "quad_vds_mv": low - max(sq),
+        "clock_pair_vds_mv": min(min(sd) - tail[0], min(sq) - tail[1]),
+        "tail_vds_mv": min(tail),
+        "stage_pair_vds_mv": 0.6 - max(cs),
+        "series_vds_mv": min(cs[0] - ct[0], cs[1] - ct[1]),
+        "stage_tail_vds_mv": min(ct),
+    }
+    for name, volts in hand.items():
+        assert found[name] == pytest.approx(volts * 1e3, abs=0.01), name
+
+    # Copy every tail at its own drain against the replica, whose drain sits at 0.2 V
+    replica = 200 * 1.2
+    deviation = lambda current: (current / replica - 1) * 100
+    latch = [deviation(200 * (1 + volts)) for volts in tail + ct]
+    assert found["replica_ua"] == pytest.approx(replica, rel=1e-4)
+    for name, value in zip(["latch_tail_d1_pct", "latch_tail_q0_pct", "stage_tail_d0_pct", "stage_tail_q1_pct"], latch):
+        assert found[name] == pytest.approx(value, abs=1e-3), name
+    assert found["latch_tail_match_pct"] == pytest.approx(max(map(abs, latch)), abs=1e-3)
+    assert found["buffer_tail_match_pct"] == pytest.approx(abs(deviation(values["buffer_ua"])), abs=1e-3)
+    for cell in ("c2d", "d2c"):
+        states = [deviation(values[f"{cell}_a1_ua"]), deviation(values[f"{cell}_a0_ua"])]
+        assert found[f"{cell}_tail_match_pct"] == pytest.approx(max(map(abs, states)), abs=1e-3)
+
+
+@pytest.mark.parametrize("row, parameters", [
+    ("headroom_latch_tail_match", {"tail_hold": 0.2 + 1.2 * 0.049}),
+    ("headroom_latch_tail_match", {"tail_hold": 0.2 + 1.2 * 0.051}),
+    ("headroom_buffer_tail_match", {"buffer_ua": 240 * 0.951}),
+    ("headroom_buffer_tail_match", {"buffer_ua": 240 * 0.949}),
+    ("headroom_c2d_tail_match", {"c2d_a0_ua": 240 * 1.049}),
+    ("headroom_c2d_tail_match", {"c2d_a0_ua": 240 * 1.051}),
+    ("headroom_d2c_tail_match", {"d2c_a1_ua": 240 * 0.951}),
+    ("headroom_d2c_tail_match", {"d2c_a1_ua": 240 * 0.949}),
+])
+def test_headroom_tail_match_limits(tmp_path, row, parameters):
+    # Put every other tail on the replica, and this one 4.9% or 5.1% off it
+    found, _ = run_headroom(tmp_path, **(NODES | TAILS | parameters))
+    figure = row.removeprefix("headroom_") + "_pct"
+    off = found[figure]
+    assert off == pytest.approx(4.9, abs=1e-3) or off == pytest.approx(5.1, abs=1e-3)
+    assert (off <= own_limit(row, "max")) == (off < 5)
+    others = {"latch_tail_match_pct", "buffer_tail_match_pct", "c2d_tail_match_pct", "d2c_tail_match_pct"} - {figure}
+    for name in others:
+        assert found[name] == pytest.approx(0, abs=1e-3)
+
+
+def test_zero_replica_reports_no_tail_match(tmp_path):
+    found, output = run_headroom(tmp_path, **(NODES | TAILS | {"replica_ua": 0}))
+    for name in ("latch_tail_match_pct", "buffer_tail_match_pct", "c2d_tail_match_pct", "d2c_tail_match_pct",
+                 "latch_tail_d1_pct", "d2c_tail_a0_pct"):
+        assert name not in found
+        assert re.search(rf"(?m)^{name} = *$", output)
+    assert found["tail_vds_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_latch_without_inner_nets_fails(tmp_path):
+    # latch_rc.sp has no sd, sq, cs or ct
+    with pytest.raises(pytest.fail.Exception, match="ngspice exited 1 on headroom"):
+        run("headroom", tmp_path, ["bias_fixed.sp", "latch_rc.sp", "tails_by_state.sp"], nmos="nmos_drain.sp",
+            replica_ua=200, **(LATCH | TAILS))
