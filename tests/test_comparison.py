@@ -13,6 +13,7 @@ from conftest import figures
 
 ROOT = Path(__file__).parent.parent
 DECK = ROOT / "benches" / "sg13g2_buf_4.sp"
+LATCH_DECK = ROOT / "benches" / "sg13g2_dlhq_1.sp"
 AREA = ROOT / "benches" / "lef_area.py"
 CASES = Path(__file__).parent / "cases" / "benches"
 
@@ -27,23 +28,22 @@ FLOP_PINS = 2 * 2e-15
 CLOCK_HZ = 1e9
 
 
-def simulate(tmp_path, standin, **parameters):
-    """(exit status, output) of the deck with a stand-in sg13g2_buf_4 put after its title, as signoff does."""
+def simulate(tmp_path, standin, deck=DECK, others=("flop_clock.sp",), **parameters):
+    """(exit status, output) of a deck with stand-in kit cells put after its title, as signoff does."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    title, *body = DECK.read_text().splitlines()
+    title, *body = deck.read_text().splitlines()
     parameters.setdefault("vdd", 1.2)
     header = [f".param {name}={value}" for name, value in parameters.items()]
-    header.append(f".include {CASES / standin}")
-    header.append(f".include {CASES / 'flop_clock.sp'}")
+    header += [f".include {CASES / name}" for name in (standin, *others)]
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([title, *header, *body, ""]))
+    path = tmp_path / "deck.sp"
+    path.write_text("\n".join([title, *header, *body, ""]))
 
-    print(f"sg13g2_buf_4: ngspice with {standin} and {parameters}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    print(f"{deck.stem}: ngspice with {', '.join((standin, *others))} and {parameters}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    print(f"sg13g2_buf_4: exit {result.returncode}, {figures(output)}", flush=True)
+    print(f"{deck.stem}: exit {result.returncode}, {figures(output)}", flush=True)
     return result.returncode, output
 
 
@@ -151,3 +151,75 @@ def test_unreadable_area_has_no_number(cell, lef):
     assert figures(result.stdout) == {}
     assert result.stdout.splitlines() == ["width_um = ", "area_um2 = "]
     assert result.stderr.startswith("lef_area: ")
+
+
+# Kit latch beside plk_cmllat_1
+
+# Two sg13g2_buf_4 inputs of kitbuf_follow.sp on Q
+LATCH_LOAD = 2 * 5e-15
+LATCHED = {"c_out": 10e-15, "c_clock": 5e-15}
+LATCH_DELAYS = [f"delay_{path}_{name}_ps" for path in ("gate", "d") for name in ("rise", "fall")]
+LATCH_DELAYS += ["delay_gate_ps", "delay_d_ps"]
+
+
+def simulate_latch(tmp_path, standin, **parameters):
+    return simulate(tmp_path, standin, deck=LATCH_DECK, others=("kitbuf_follow.sp",), **parameters)
+
+
+def run_latch(tmp_path, standin, **parameters):
+    status, output = simulate_latch(tmp_path, standin, **parameters)
+    if status:
+        pytest.fail(f"ngspice exited {status}:\n{output[-2000:]}")
+    return figures(output), output
+
+
+@pytest.mark.parametrize("r_up, r_down, leaks", [
+    (2000, 1000, (100e-12, 200e-12, 300e-12, 400e-12)),
+    (1000, 2000, (400e-12, 300e-12, 200e-12, 100e-12)),
+])
+def test_latch_delays_and_currents_in_either_order(tmp_path, r_up, r_down, leaks):
+    states = dict(zip(("i_d1", "i_d0", "i_q1", "i_q0"), leaks))
+    found, _ = run_latch(tmp_path, "dlhq_switched.sp", r_up=r_up, r_down=r_down, **(LATCHED | states))
+
+    # Take ln 2 R C into the latch's own output and two buffer inputs, from GATE and from D alike
+    capacitance = LATCHED["c_out"] + LATCH_LOAD
+    for path in ("gate", "d"):
+        rise = math.log(2) * r_up * capacitance * 1e12
+        fall = math.log(2) * r_down * capacitance * 1e12
+        assert found[f"delay_{path}_rise_ps"] == pytest.approx(rise, abs=0.5)
+        assert found[f"delay_{path}_fall_ps"] == pytest.approx(fall, abs=0.5)
+        edges = found[f"delay_{path}_rise_ps"], found[f"delay_{path}_fall_ps"]
+        assert found[f"delay_{path}_ps"] == pytest.approx(max(edges), abs=1e-3)
+
+    # Charge the inner clock node once a clock period, and Q once every two
+    clock = LATCHED["c_clock"] * 1.2 * CLOCK_HZ
+    output = capacitance * 1.2 * CLOCK_HZ / 2
+    assert found["clock_average_ua"] == pytest.approx(clock * 1e6, rel=0.003)
+    assert found["average_ua"] == pytest.approx((clock + output) * 1e6, rel=0.003)
+
+    # Read each static state's own leakage
+    for figure, name in [("g1_d1", "i_d1"), ("g1_d0", "i_d0"), ("g0_q1", "i_q1"), ("g0_q0", "i_q0")]:
+        assert found[f"static_{figure}_na"] == pytest.approx(states[name] * 1e9, rel=1e-3)
+
+
+def test_latch_that_never_switches_gives_no_delay(tmp_path):
+    # Its storage node never holds a high state either, so that hold state has no current
+    found, output = run_latch(tmp_path, "dlhq_stuck.sp")
+    for name in [*LATCH_DELAYS, "static_g0_q1_na"]:
+        assert name not in found
+        assert re.search(rf"(?m)^{name} = *$", output)
+    assert found["static_g0_q0_na"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_garbled_latch_fails(tmp_path):
+    status, output = simulate_latch(tmp_path, "dlhq_garbled.sp")
+    assert status != 0
+    assert not set(LATCH_DELAYS) & set(figures(output))
+
+
+def test_kit_latch_area():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    result = area("sg13g2_dlhq_1")
+    assert result.returncode == 0
+    assert figures(result.stdout) == {"width_um": 8.16, "area_um2": pytest.approx(30.8448, abs=1e-6)}
