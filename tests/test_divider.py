@@ -272,7 +272,7 @@ def test_deck_runs_the_clocks_of_the_script(bench):
     assert tuple(int(ghz) for ghz in listed) == divider.CLOCKS_GHZ
     stop = float(re.search(r"^\s*let stop = (\S+)\*period", deck, re.MULTILINE).group(1))
     assert divider.PERIODS <= stop < divider.PERIODS + 1
-    stop = float(re.search(r"^tran 2p (\S+)n$", deck, re.MULTILINE).group(1))
+    stop = float(re.search(r"^tran \d+p (\S+)n$", deck, re.MULTILINE).group(1))
     assert stop * 1e-9 >= divider.SOF_STOP
 
 
