@@ -162,7 +162,7 @@ Every device has m = 1. The topology is the planned one, with no added device. T
 
 The amplifier settles with `rep` below `ref` by 19 mV at typ and 10 mV at slow, so the product of tail current and load in the replica is 0.307 VDD at typ and 0.299 VDD at slow, not k VDD. This offset is part of every figure below, and k was chosen with it in place.
 
-XM2 copies the data-side clock device XM5 of plk_cmllat_1, and `ckh` copies the high level of the latch's shifted clock `cks`. In an operating point of the schematics with the latch transparent, `cks` sits at 0.803 VDD at typ and 0.814 VDD at slow, and `ckh` at 0.811 VDD and 0.812 VDD. XR2 and XR3 were set so that `ref` stayed where k had been chosen (0.7085 VDD at typ and 0.7105 VDD at slow, as before). The replica's data device XM1 keeps the width of the buffer's pair (8.8 um), not that of the latch's data pair (7.2 um), because the buffers' series devices were sized against this replica. With it, `rt` sits at 0.255 V at typ and 0.174 V at slow, and the latch's tail drain with the latch transparent at 0.247 V and 0.175 V.
+XM2 copies the data-side clock device XM5 of plk_cmllat_1, and `ckh` copies the high level of the latch's shifted clock `cks`. In an operating point of the schematics with the latch transparent, `cks` sits at 0.793 VDD at typ and 0.805 VDD at slow, and `ckh` at 0.811 VDD and 0.812 VDD. XR2 and XR3 were set so that `ref` stayed where k had been chosen (0.7085 VDD at typ and 0.7105 VDD at slow, as before). The replica's data device XM1 keeps the width of the buffer's pair (8.8 um), not that of the latch's data pair (7.2 um), because the buffers' series devices were sized against this replica. With it, `rt` sits at 0.255 V at typ and 0.174 V at slow. The latch's tail drain sits at 0.239 V and 0.167 V with the latch transparent and at 0.277 V and 0.203 V in hold, so the replica lies between the latch's two states (see plk_cmllat_1).
 
 ## Sizing
 
