@@ -38,14 +38,25 @@ First review
        locked rows ``plk_cmlbuf_1_swing``, ``plk_c2d_1_swing`` and
        ``chain_swing``, each from ``plk_c2d_1``, on the extracted netlists at
        typ and slow (``benches/plk_cmlbuf_1.sp``, ``benches/plk_c2d_1.sp``,
-       ``benches/chain.sp``). Open: the latch's swing and regeneration rows.
+       ``benches/chain.sp``). The locked rows ``plk_cmllat_1_swing`` and
+       ``plk_cmllat_1_regen`` from ``benches/plk_cmllat_1.sp`` on the
+       extracted netlists at typ and slow. The regeneration row shows that a
+       latch keeps a 20 mV state for 10 ns, not how fast it regenerates.
    * - R2
      - The divider cannot self-oscillate at 3 GHz at the slow corner, and the
        zero crossings of a decaying ring still read a frequency.
      - blocker
      - Size the quad for a quarter-tail gm R_L above 1.3, bind the row at
        1.5 GHz with a swing row, report a frequency only while the swing holds.
-     - Open: the divider bench comes with ``plk_cmllat_1``.
+     - The rows ``divider_sof`` and ``divider_sof_swing`` and the two stretch
+       rows from ``benches/divider.sp`` and ``benches/divider.py`` on the
+       extracted netlists at typ and slow. ``tests/test_divider.py`` holds a
+       decaying ring that must give no frequency, rings just under and over
+       150 mV and the zero crossings against a Fourier transform. The quad
+       width and the clock pair's ratio were swept in one-off trials on the
+       schematic, which ``cells/README.md`` lists. Open: the divider rings at
+       well under 1.5 GHz in every trial and after extraction, row
+       ``plisk:spec:divider_sof``.
    * - R3
      - A two-device replica holds its tail at a higher drain voltage than the
        latch's, so the latch tail is 10 to 15% short at slow.
@@ -57,8 +68,13 @@ First review
        conversion cells hold their tail drain near the replica's without a
        series device, because their pairs already drop it there
        (``cells/README.md``), and their tail rows run at typ and slow,
-       extracted. Open: the latch, its tail against the replica's, and the
-       headroom bench.
+       extracted. The replica's clock device copies the latch's, and the
+       bias row reads its unit tails at the latch's tail drain in hold. The
+       rows ``headroom_latch_tail_match``, ``headroom_buffer_tail_match``,
+       ``headroom_c2d_tail_match`` and ``headroom_d2c_tail_match`` from
+       ``benches/headroom.sp`` (every tail within 5% of the replica's, in each
+       input state, typ and slow, extracted). Open: ``plk_d2c_1`` with A high,
+       row ``plisk:spec:headroom_d2c_tail_match``.
    * - R4
      - The swing and tail windows closed only in a narrow band of k.
      - major
