@@ -133,6 +133,63 @@ The converter holds PMOS devices, so it is drawn on the full frame, 27.36 by 3.7
 
 These figures come from `plisk build plk_d2c_1` and the LEF that it writes.
 
+## plk_cmllat_1
+
+The latch is transparent while CK is high, when Q follows D. Its core is the buffer's stage with a latching quad beside the data pair. The data pair (XM1, XM2) and the quad (XM3, XM4) share the loads XR1 and XR2, and the clock pair (XM5, XM6) steers the tail XM7 into one or the other. While CK is high, XM5 feeds the data pair and Q follows D. While CK is low, XM6 feeds the quad, which holds the last state at the full swing.
+
+The clock pair sits between the data pair and the tail, so its gates must sit lower than the library's high level for the tail to keep its drain voltage (architecture, "Headroom"). The cell therefore holds its own clock stage, a copy of plk_cmlbuf_1 (XM8 to XM11, XR3 and XR4) whose loads return to VDD through the common-mode resistor XR5. The stage takes CK and CK_N at the library level, and its outputs `cks` and `cks_n` sit below VDD by the drop across XR5, at about 0.80 VDD high. This takes the place of the low- and high-threshold devices of the source latch (Fig. 2 in Section II.A of "Towards a sub-2.5V, 100-Gb/s Serial Transceiver"), which SG13G2 does not offer, and follows the common-mode resistor of that paper's clock network (Fig. 4). The stage's tail sits behind the buffer's series device XM10, so its current, and with it the drop across XR5, follows the replica's.
+
+| Port | Direction | Function |
+|---|---|---|
+| D, D_N | in | CML data pair |
+| CK, CK_N | in | CML clock pair, transparent while CK is high |
+| Q, Q_N | out | CML output pair |
+| VBN | in | tail bias from plk_bias_1, for both tails |
+| VDD, VSS | supply | |
+
+| Instance | Device | Terminals | w (um) | l (um) | ng | Finger (um) |
+|---|---|---|---|---|---|---|
+| XR1 | rppd | VDD, Q, body VSS | 0.5 | 3.0 | | |
+| XR2 | rppd | VDD, Q_N, body VSS | 0.5 | 3.0 | | |
+| XM1 | sg13_lv_nmos | Q_N, D, sd | 7.2 | 0.13 | 8 | 0.9 |
+| XM2 | sg13_lv_nmos | Q, D_N, sd | 7.2 | 0.13 | 8 | 0.9 |
+| XM3 | sg13_lv_nmos | Q_N, Q, sq | 12.6 | 0.13 | 14 | 0.9 |
+| XM4 | sg13_lv_nmos | Q, Q_N, sq | 12.6 | 0.13 | 14 | 0.9 |
+| XM5 | sg13_lv_nmos | sd, cks, tail | 7.2 | 0.13 | 8 | 0.9 |
+| XM6 | sg13_lv_nmos | sq, cks_n, tail | 10.8 | 0.13 | 12 | 0.9 |
+| XM7 | sg13_lv_nmos | tail, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
+| XR5 | rppd | VDD, cm, body VSS | 0.5 | 1.9 | | |
+| XR3 | rppd | cm, cks, body VSS | 0.5 | 3.0 | | |
+| XR4 | rppd | cm, cks_n, body VSS | 0.5 | 3.0 | | |
+| XM8 | sg13_lv_nmos | cks_n, CK, cs | 8.8 | 0.13 | 10 | 0.88 |
+| XM9 | sg13_lv_nmos | cks, CK_N, cs | 10.8 | 0.13 | 12 | 0.9 |
+| XM10 | sg13_lv_nmos | cs, VDD, ct | 2.4 | 0.13 | 4 | 0.6 |
+| XM11 | sg13_lv_nmos | ct, VBN, VSS | 19.8 | 0.3 | 22 | 0.9 |
+
+Every device has m = 1. The cell carries two unit tails on VBN, so it counts twice against the 16 tails that one plk_bias_1 has been benched with, and it draws about twice the current of a buffer from the rails.
+
+### Sizing
+
+The divider of two latches decides the sizes. With CK and CK_N at the common mode, the two latches form a ring that oscillates only where the quad outweighs the data pair. The two sides of the clock pair are then on together, and the quad's share of the tail grows with the quad-side clock device's width. A wider quad or a larger quad share raises the swing of the ring and slows it, and a smaller one speeds it up until the ring decays. Two things give the quad its larger share here. XM6 is 1.5 times XM5, and the clock stage's CK_N device XM9 is wider than XM8, so that with CK equal to CK_N the stage drives `cks_n` above `cks`. A full clock swing steers the stage completely either way, so the high and low levels of `cks` and `cks_n` do not depend on the two widths.
+
+Each asymmetry has its own cost. A quad-side clock device wider than the data side's lowers the stack on the quad side, so the tail drain rises when the latch enters hold and the tail current with it, and the replica copies only one state. The offset in the clock stage grows with the stage's gain, which is higher at typ, so a large offset latches the ring up at typ. The sizes below are the trials that settled the choice, ngspice runs of a parameterised copy of the schematic with the kit's models and the replica of plk_bias_1, one `plk_cmlbuf_1` input on Q of the second latch (as in `benches/divider.sp`), which are not part of the repository. The tail change is that of the latch's tail in hold against the replica's at slow. The data pair is 7.2 um in every row.
+
+| Clock pair XM5 / XM6 (um) | Clock stage XM8 / XM9 (um) | Quad (um) | XR5 (um) | Latch tail in hold, slow | Ring at slow | Ring at typ |
+|---|---|---|---|---|---|---|
+| 7.2 / 14.4 | 8.8 / 8.8 | 12.6 | 1.8 | +7.8% | 178.0 mV, 1.02 GHz | 234.3 mV, 1.04 GHz |
+| 7.2 / 14.4 | 8.8 / 8.8 | 10.8 | 1.8 | | 162.1 mV, 1.16 GHz | 222.0 mV, 1.18 GHz |
+| 7.2 / 10.8 | 8.8 / 8.8 | 12.6 | 1.9 | +4.5% | 122.7 mV, 1.28 GHz | 188.9 mV, 1.35 GHz |
+| 7.2 / 10.8 | 8.8 / 8.8 | 14.4 | 1.9 | +4.6% | 137.3 mV, 1.15 GHz | 198.1 mV, 1.22 GHz |
+| 7.2 / 10.8 | 8.8 / 10.8 | 12.6 | 1.9 | +4.5% | 168.5 mV, 0.99 GHz | 243.4 mV, 0.91 GHz |
+| 7.2 / 10.8 | 8.8 / 12.1 | 12.6 | 1.9 | +4.5% | 188.9 mV, under 0.8 GHz | 273.1 mV, under 0.8 GHz |
+| 10.8 / 10.8 | 8.8 / 13.2 | 12.6 | 2.2 | +1.5% | 151.9 mV, 1.03 GHz | 238.8 mV, 0.90 GHz |
+
+The fifth row is the cell. The first row has a faster ring at typ, but its latch tail carries 7.8% more than the replica's in hold at slow, past the 5% of review R3. The last row matches the tails best, but it leaves 2 mV of ring swing above the 150 mV row at slow. "Under 0.8 GHz" means that the trial found fewer than five periods between 20 and 25 ns. Note that a quad of 17.6 um, which the density sweep's quad density gives at this tail current, with equal clock devices of 10.4 um, rang at 80.6 mV at slow in the first trial (with an early clock stage that had no series device), far below the 150 mV row.
+
+The self-oscillation does not reach the 1.5 GHz row in any trial. Its frequency is about the data pair's transconductance over the capacitance at Q, and at the pair's density of 0.02 mA/um that ratio is set by the devices and not by the tail current. A quad narrow enough to ring fast swings too little, and one wide enough to swing holds the ring back. The row stays open in `signoff/pending` with its measured values.
+
+XR5 sets the high level of `cks` and with it the latch's tail drain voltage. At 1.9 um the latch tail with the latch transparent carries 1.3% less than the replica at typ and at slow, and in hold 1.7% (typ) and 4.5% (slow) more (ngspice operating points of the same trials). The replica's `ckh` is 0.811 VDD against `cks` at 0.794 VDD (typ) and 0.805 VDD (slow).
+
 ## plk_bias_1
 
 The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.81 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
@@ -175,8 +232,12 @@ Every pair with a CML input and every tail is sized at the densities of `kit/den
 | Tail, L = 0.3 um | XM4 of plk_cmlbuf_1 | 174.2 | 0.0088 | 0.0113 | 0.0100 |
 | Tail, L = 0.3 um | XM3 of plk_bias_1, unit tails of the benches | 175.5 | 0.0089 | 0.0112 | 0.0100 |
 | Replica clock device | XM2 of plk_bias_1 | 175.5 | 0.024 | 0.031 | 0.0168 (clock) |
+| Latch data pair | XM1, XM2 of plk_cmllat_1 (transparent) | 172.8 | 0.024 | 0.030 | 0.0200 |
+| Latch quad | XM3, XM4 of plk_cmllat_1 (hold) | 184.9 | 0.0147 | 0.0180 | 0.0100 (quad) |
+| Latch clock pair, data side | XM5 of plk_cmllat_1 (transparent) | 172.8 | 0.024 | 0.030 | 0.0168 (clock) |
+| Latch clock pair, quad side | XM6 of plk_cmllat_1 (hold) | 184.9 | 0.0171 | 0.0210 | 0.0168 (clock) |
 
-The currents are the `tail_ua` figures of the results below. The tails were sized for the higher current of k = 0.33 and were not narrowed when k fell, so they run below the table's density with more overdrive margin. The replica clock device copies XM5 of the latch, which was sized by the divider bench (see plk_cmllat_1) and runs at 1.5 times the clock density of the table.
+The currents are the `tail_ua` figures of the results below. The tails were sized for the higher current of k = 0.33 and were not narrowed when k fell, so they run below the table's density with more overdrive margin. The replica clock device copies XM5 of the latch. The latch's positions were sized by the divider (see plk_cmllat_1) and not by the table, so its data pair, quad and data-side clock device run above the table's densities. The latch currents are the two `tail_ua` figures of its bench on the schematic.
 
 The width of XM3 in the buffer sets how far the buffer tail current sits from the replica's, because the tail current follows its drain voltage strongly at slow, where the tail drain sits near 0.17 V. At 2.4 um in four fingers the worst tail of the chain is 0.7% (typ) and 1.2% (slow) from the replica. A wider XM3 raises the buffer tails above the replica's.
 
@@ -213,6 +274,66 @@ The delay transient of `benches/plk_cmlbuf_1.sp` drives the buffer under test fr
 The rate has no bound. `signoff run` simulates only the benches that a row names, and a `[[goal]]` can only read figures of the run, which hold one worst value per row. A goal on `plk_cmlbuf_1_rate.rate_gbps` therefore finds no figure. The rate stands in `signoff/plisk.toml` as the stretch row `plk_cmlbuf_1_rate` without a limit, which `signoff run` simulates at both corners and lists in `values.csv`.
 
 `benches/plk_cmlbuf_1_load.sp` gives the parts of the estimate 0.69 R_L C. R_L (`load_ohm`) is the drop across the load of a buffer held with X low, divided by its tail current. C (`load_ff`) is read at 1 GHz from the imaginary part of the admittance at X of a buffer held at balance, with two buffer inputs on its outputs and a unit current into X and out of X_N. The outputs are driven apart because they move apart in an edge, and the load pairs couple them. A probe of X alone on a buffer held with X low (`load_held_ff`) reads about 60% of it at typ on the schematic, because the load devices with their gates on X are then off, and X_N stands still. `tests/test_benches.py` compares `delay_ps` with 0.69 R_L C on the committed netlists at typ, within 20%, and on a stand-in with an ideal switched tail into R and C, within 1%.
+
+### Latch
+
+`benches/plk_cmllat_1.sp` places four latches, each set up for its own figures.
+
+| Instance | Inputs | Figures |
+|---|---|---|
+| `xheld` | D from a `plk_cmlbuf_1` driven by an ideal CML source, CK from ideal levels, transparent until 2 ns, supply of its own | `tail_ua`, `supply_ua`, `delay_d_*` |
+| `xswing` | D and CK each through `sg13g2_buf_4`, `plk_c2d_1` and four `plk_cmlbuf_1`, from ideal sources with 18.6 ps edges | `swing_mv`, `settled_mv`, `delay_ck_*` |
+| `xup`, `xdown` | D and D_N both at VDD - 0.15 V, CK from one `plk_cmlbuf_1` | `regen_start_mv`, `regen_mv` |
+
+Q and Q_N of every latch carry two `plk_cmlbuf_1` inputs.
+
+The VSS pin carries the clock stage's tail XM11 as well as the latch tail XM7. `tail_ua` is therefore read from a unit tail (19.8 um, L = 0.3 um, 22 fingers) on VBN, whose drain a voltage-controlled source holds at `xheld.tail`. It is printed twice, and the tail row judges both values. The first is transparent with D low, at the operating point. The second is in hold with Q low and D high, averaged from 3 to 3.5 ns. In hold the tail drain sits higher and the tail carries more. `supply_ua` is the whole current of the cell in the same two states. `tests/test_benches.py` compares the copy with XM7's own current (`@n.xheld.xm7.nsg13_lv_nmos[ids]`) on the schematic at typ, and the two agree within 0.02%.
+
+The swing latch sees a 1 GHz clock for three periods and D low for one bit. D changes halfway through a low clock phase, so Q falls and rises once, each time on a rising CK. `swing_mv` is the peak to peak of Q from 1.9 to 3.9 ns, one whole period of Q including the kicks of the CK and D edges. `settled_mv` takes Q from 150 to 50 ps before each rising CK that starts an edge of Q.
+
+Each delay is timed from the middle of the input's settled swing to the middle of Q's. Both CK edges are timed on `xswing` from the rising CK that moves Q, so the CK and D edges are those that a chain delivers. D to Q is timed on `xheld` while it is transparent. `delay_ck_ps` and `delay_d_ps` are the larger edge of each.
+
+A behavioural source of 20 mV across Q and Q_N holds `xup` apart while it is transparent with balanced D (-20 mV on `xdown`). The source is switched out by the difference of the clock pair's gates, `cks` and `cks_n`, over about 20 mV of that difference, so it lets go as the gates cross. `regen_start_mv` is read at that crossing, and the row `plk_cmllat_1_regen_start` holds it between 19 and 21 mV. `regen_mv` is Q of `xup` less Q of `xdown`, each 10 ns after its own crossing. Both latches reach their held swing well within that time, so the row shows whether a latch keeps a 20 mV state, not how fast it regenerates.
+
+The largest time step is 10 ps. Every source stops by 3.1 ns, so the steps grow while the regenerating latches hold. The deck with a 2 ps step gave figures within 1 mV and 0.4 ps of these at both corners on the schematic (a one-off run, not part of the repository).
+
+### Headroom
+
+`benches/headroom.sp` places four `plk_cmllat_1` on one VBN, transparent with D high and with D low, and in hold with Q high and with Q low. The hold states are reached in a 2 ns transient, with D turned against Q after the clock falls, because an operating point of a latch in hold may settle in either state. Every voltage is read from the nets at the end of the transient, so the bench runs on extracted netlists as long as the layout keeps the nets `sd`, `sq`, `tail`, `cks`, `cks_n`, `cs` and `ct`.
+
+| Figure | Devices | States | Drain-source voltage |
+|---|---|---|---|
+| `data_pair_vds_mv` | XM1, XM2 | transparent | Q or Q_N less `sd` |
+| `quad_vds_mv` | XM3, XM4 | hold | Q or Q_N less `sq` |
+| `clock_pair_vds_mv` | XM5, XM6 | transparent for XM5, hold for XM6 | `sd` or `sq` less `tail` |
+| `tail_vds_mv` | XM7 | all | `tail` |
+| `stage_pair_vds_mv` | XM8, XM9 | all | `cks_n` or `cks` less `cs` |
+| `series_vds_mv` | XM10 | all | `cs` less `ct` |
+| `stage_tail_vds_mv` | XM11 | all | `ct` |
+
+Each figure is the least over its devices and states. A data-pair or quad device in the phase where its pair is off carries no current and has almost no drain-source voltage, so that phase is left out.
+
+Every tail is compared with the replica tail of `plk_bias_1`, read from a unit tail whose drain follows `xbias.rt`, as in `chain10`. XM7 and XM11 are read from copies held at `tail` and `ct` in each state. `plk_cmlbuf_1` (A high), `plk_c2d_1` and `plk_d2c_1` (A high and low) are read at their VSS pins. The bench prints each signed deviation in percent, and the largest of each cell as `latch_tail_match_pct` (XM7 and XM11 together), `buffer_tail_match_pct`, `c2d_tail_match_pct` and `d2c_tail_match_pct`. The rows `headroom_*_tail_match` hold each to 5% (design review, R3). The least drain-source voltages are stretch rows without a limit, because no bound is stated for them.
+
+### Divider
+
+`benches/divider.sp` builds a static divider by two from two `plk_cmllat_1`. Latch 1 takes D and D_N from Q_N and Q of latch 2 and is clocked by CK and CK_N. Latch 2 takes D and D_N from Q and Q_N of latch 1, with its clock pins swapped. Q and Q_N of latch 2 carry one `plk_cmlbuf_1` input, the divider's output buffer, and one `plk_bias_1` feeds VBN. CK and CK_N come from a `plk_cmlbuf_1` driven by an ideal CML source.
+
+The deck first runs the self-oscillation. Both source outputs sit at VDD, so the clock buffer holds CK and CK_N at its common mode at every corner. The operating point is balanced, so a pulse of 100 uA for 100 ps into Q of latch 1 starts the ring. The run lasts 25.25 ns with a 5 ps step. The deck then clocks the divider at 1, 2, 3, 4, 5, 6, 8, 10 and 12 GHz with levels of VDD and VDD - 0.3 V and edges of a tenth of a period. Each clock runs 16 input periods at 25 points a period, and the deck stops after the first clock at which Q swings less than 250 mV over the last eight periods. Every run writes Q and Q_N of latch 2 (and CK, CK_N for the clocked runs) with `wrdata`, and `benches/divider.py` reads them after the deck.
+
+| Figure | Meaning |
+|---|---|
+| `sof_swing_mv` | single-ended peak to peak at Q from 20 ns to the end of the self-oscillation run |
+| `sof_least_swing_mv` | the smallest peak to peak at Q of any whole period in that window |
+| `sof_ghz` | frequency at Q from the rising zero crossings of Q - Q_N over whole periods in that window |
+| `sof_fft_ghz` | frequency of the largest peak of a discrete Fourier transform of Q - Q_N over the same window |
+| `fmax_swing_Fghz_mv` | single-ended peak to peak at Q over the last 8 input periods at F GHz |
+| `fmax_ratio_Fghz` | the period of Q over the input period at F GHz, from its rising zero crossings |
+| `fmax_ghz` | the highest input clock before the first clock that fails |
+
+A frequency is printed only when every whole period of the window swings at least 150 mV at Q. Otherwise `sof_ghz` and `sof_fft_ghz` are printed with no number, because the zero crossings of a decaying ring still read a frequency. A clock passes when, over its last 8 input periods, the clock at the latches runs within 2% of its rate, Q - Q_N crosses zero once in every input period (each interval within 10% of the period, with none missing at either end of the window) and Q swings at least 250 mV. The search goes upward and stops at the first clock that fails. `fmax_ghz` has no number when 1 GHz already fails or 12 GHz still passes. The script exits non-zero, and prints no figure, for a missing, empty or garbled file, a header that the deck does not write, a run that ends early, or fewer than two whole periods in the window while Q swings 150 mV.
+
+`tests/test_divider.py` runs `divider.py` on the waveforms in `tests/cases/divider/`, which `generate.py` writes. The cases hold a steady ring against its Fourier transform, decaying, fading and growing rings, rings at 148 and 152 mV, Q at 240 and 260 mV, Q toggling at the input rate and at a quarter of it, the first failure before and after a clock that passes, and files that are missing, empty, garbled or cut short, each of which must fail. The test also runs both decks end to end on stand-in cells. The stand-in ring is compared with 1 / (2 pi R C), and the swing at 1 GHz with the tail current times the load.
 
 ## Results
 
@@ -383,6 +504,23 @@ The extracted columns agree with the `sg13g2_buf_4_*` rows that `signoff run sig
 With A high, the static current includes the gate leakage of the loads, which the cell supplies through X. That is why four inputs draw more than two.
 
 At typ the extracted cell is faster than its schematic. The kit's MOS models add an allowance for layout capacitance to every device unless it is given `pre_layout=0`, which every device of the extracted netlist carries. The kit's Liberty, interpolated at 18.6 ps and four inputs, gives 82 ps rise and 72 ps fall at typ and 124.5 ps and 106 ps at slow. These are 5 to 7 ps above the schematic figures of this bench.
+
+### The kit's latch and divider
+
+`benches/sg13g2_dlhq_1.sp` measures the kit's latch with CMOS drive. Every timed input comes from a `sg13g2_buf_4` fed by an ideal source with 18.6 ps edges. Q carries two `sg13g2_buf_4` inputs, and each latch under test has a supply of its own.
+
+| Figure | Set-up |
+|---|---|
+| `delay_gate_rise_ps`, `delay_gate_fall_ps`, `delay_gate_ps` | GATE at 1 GHz, with D changing halfway through a low phase every other period so that Q moves on rising GATE edges, timed at 50% of VDD |
+| `delay_d_rise_ps`, `delay_d_fall_ps`, `delay_d_ps` | GATE tied high, D a 1010 pattern at 1 Gb/s |
+| `average_ua` | the GATE to Q latch, averaged over two periods of Q (3.75 to 7.75 ns) |
+| `clock_average_ua` | the same clock with D held low |
+| `static_g1_d1_na` to `static_g0_q0_na` | operating point with GATE high and D high or low, and with GATE low and Q high or low, Q unloaded |
+| `width_um`, `area_um2` | `benches/lef_area.py` on the kit's LEF |
+
+The hold states are set for the operating point with `.ic` on the storage node that is low (`qint_b` for Q high, `qint` for Q low), because a hold state reached in a transient takes longer than 100 ns to settle to its leakage. Each hold state is checked at the end of the transient and printed without a number if the latch left it. At slow the four static currents lie within 1.5% of the leakage that the kit's slow Liberty gives for the same states. At typ they lie 7 to 17% below the typical Liberty's values.
+
+`benches/sg13g2_dlhq_1_divider.sp` builds the same divider from two `sg13g2_dlhq_1`. One `sg13g2_inv_1` inverts Q of latch 2 into D of latch 1, and a second `sg13g2_inv_1` drives the gate of latch 2 with the inverted clock. Q of latch 2 carries one `sg13g2_buf_4` input, the kit counterpart of the `plk_cmlbuf_1` input on the CML divider. The clock comes from a `sg13g2_buf_4` driven by an ideal source between 0 and VDD. For the self-oscillation run both clock nets are tied to VDD/2 through 0.1 ohm, the source sits at VDD/2, and the run lasts 40.25 ns so that the window from 20 ns holds at least two whole periods at slow. `divider.py --cmos` measures it at half of VDD and asks for a swing of 80% of VDD in place of 150 and 250 mV. With both gates at VDD/2, the kit divider rings at full swing like a three-stage ring oscillator. The `sg13g2_dlhq_1_*` rows in `signoff/plisk.toml` carry no limit and gate nothing.
 
 ### Reading across
 
