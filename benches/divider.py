@@ -8,6 +8,9 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+from wrdata import WrdataError
+
 # Input clocks of the deck in GHz, lowest first
 CLOCKS_GHZ = (1, 2, 3, 4, 5, 6, 8, 10, 12)
 
@@ -39,7 +42,7 @@ HEADERS = {
 }
 
 
-class DividerError(ValueError):
+class DividerError(WrdataError):
     pass
 
 
@@ -48,41 +51,11 @@ def progress(message):
 
 
 def read(path, names):
-    """Columns of an ngspice wrdata file with its vector names, keyed by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise DividerError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not rows:
-        raise DividerError(f"{path}: empty")
-
-    # Hold the header to the names that the deck writes
-    header, *rows = rows
-    if [name.lower() for name in header] != names:
+    """Columns of a wrdata file keyed by name, its header the names that the deck writes."""
+    header, columns = wrdata.read(path)
+    if header != names:
         raise DividerError(f"{path}: header {' '.join(header)!r} is not {' '.join(names)!r}")
-
-    # Take every row as finite numbers
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(names):
-            raise DividerError(f"{path}: line {number} has {len(row)} values, not {len(names)}")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise DividerError(f"{path}: line {number} does not parse: {' '.join(row)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DividerError(f"{path}: line {number} is not finite: {' '.join(row)}")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    # Require time to move forward
-    times = columns["time"]
-    if len(times) < 2:
-        raise DividerError(f"{path}: {len(times)} points")
-    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
-        if after <= before:
-            raise DividerError(f"{path}: time does not increase at line {number}")
-    return columns
+    return dict(zip(names, columns))
 
 
 def crossings(times, signal, rising=None):
@@ -305,7 +278,7 @@ def main(argv=None):
     # Print nothing when a file is missing or unreadable, and a name with no number for a figure the run lacks
     try:
         figures = measure(folder, "cmos" if args.cmos else "cml")
-    except DividerError as error:
+    except WrdataError as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -2,49 +2,23 @@
 """Duty cycle of a CMOS clock"""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
+import wrdata
+from wrdata import WrdataError
 
-class DutyError(ValueError):
+
+class DutyError(WrdataError):
     pass
 
 
 def read(path):
-    """Time, signal and supply columns of an ngspice wrdata file written with its vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise DutyError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not rows:
-        raise DutyError(f"{path}: empty")
-
-    # Hold the header to three names and every row to three finite numbers
-    names, *rows = rows
-    if len(names) != 3 or names[0].lower() != "time":
+    """Time, signal and supply columns of a wrdata file."""
+    names, columns = wrdata.read(path)
+    if len(names) != 3:
         raise DutyError(f"{path}: header {' '.join(names)!r} is not time, signal and supply")
-    columns = ([], [], [])
-    for number, row in enumerate(rows, start=2):
-        if len(row) != 3:
-            raise DutyError(f"{path}: line {number} has {len(row)} values, not 3")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise DutyError(f"{path}: line {number} does not parse: {' '.join(row)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DutyError(f"{path}: line {number} is not finite: {' '.join(row)}")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    # Require time to move forward
-    times = columns[0]
-    if len(times) < 2:
-        raise DutyError(f"{path}: {len(times)} points")
-    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
-        if after <= before:
-            raise DutyError(f"{path}: time does not increase at line {number}")
     return columns
 
 
@@ -117,7 +91,7 @@ def main(argv=None):
     # Print no figure at all when the waveform has none
     try:
         duty, average = measure(*read(path))
-    except DutyError as error:
+    except WrdataError as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1
     print(f"duty_pct = {duty:.4f}")
