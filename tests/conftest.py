@@ -1,6 +1,9 @@
 """Shared test fixtures."""
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -33,3 +36,16 @@ def figures(text):
         except ValueError:
             continue
     return found
+
+
+def post_script(script, *arguments, folder=None):
+    """Run a bench's post script as signoff does, from the project root, and return its result."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    print(f"{script.name} {' '.join(arguments)} (SIGNOFF_DIR={folder})", flush=True)
+    result = subprocess.run([sys.executable, str(script), *arguments], cwd=script.parent.parent, env=environment,
+                            capture_output=True, text=True)
+    print(f"exit {result.returncode}: {(result.stdout + result.stderr).strip()}", flush=True)
+    return result

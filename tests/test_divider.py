@@ -1,7 +1,6 @@
 """Divider benches and their post script"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import figures
+from conftest import figures, post_script
 
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
@@ -28,16 +27,7 @@ def limit(row, bound):
 
 
 def post(*arguments, folder=None):
-    """Run divider.py as signoff does, from the project root, and return its result."""
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    print(f"divider.py {' '.join(arguments)} (SIGNOFF_DIR={folder})", flush=True)
-    result = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(f"exit {result.returncode}: {(result.stdout + result.stderr).strip()}", flush=True)
-    return result
+    return post_script(SCRIPT, *arguments, folder=folder)
 
 
 def run_folder(tmp_path, sof="sof_steady.txt", clocks=None, kind="divides"):

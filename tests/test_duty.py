@@ -1,14 +1,11 @@
 """Duty cycle script"""
 
-import os
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import figures
+from conftest import figures, post_script
 
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "benches" / "duty.py"
@@ -16,16 +13,7 @@ CASES = Path(__file__).parent / "cases" / "duty"
 
 
 def duty(*arguments, folder=None):
-    """Run duty.py as signoff does, from the project root, and return its result."""
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    print(f"duty.py {' '.join(arguments)} (SIGNOFF_DIR={folder})", flush=True)
-    result = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(f"exit {result.returncode}: {(result.stdout + result.stderr).strip()}", flush=True)
-    return result
+    return post_script(SCRIPT, *arguments, folder=folder)
 
 
 def limits():
