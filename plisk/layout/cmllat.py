@@ -192,10 +192,15 @@ def draw(devices, frame):
     x_d = x_d_n + SITE
 
     # Place the data pair and the quad, each with its halves interleaved, sq coming down on the quad's first column
+    # Their drain tracks lie at the ends of the columns, as far apart as the row allows, because Q and Q_N couple
+    # over the whole of both rows.
+    apart = (floor + VIA_PAD_LONG // 2,
+             min(finger[1], finger[3]) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
     x = x_d + RISER_TO_COLUMN - half - RULES["Cnt.c"]
-    pair = FingerRow(canvas, x, low, m[1].l, finger[1], alternate(m[1], m[2]), n["sd"], floor)
+    pair = FingerRow(canvas, x, low, m[1].l, finger[1], alternate(m[1], m[2]), n["sd"], floor, tracks=apart)
     x = max(pair.right + RULES["Act.b"], pair.outers()[-1] + END_TO_JOG - half - RULES["Cnt.c"])
-    quad = FingerRow(canvas, x, low, m[3].l, finger[3], alternate(m[3], m[4]), n["sq"], floor)
+    quad = FingerRow(canvas, x, low, m[3].l, finger[3], alternate(m[3], m[4]), n["sq"], floor, tracks=apart)
+    y_q_n, y_q = (low + track for track in apart)
     x_sq_down = quad.outers()[0]
 
     # Place the Q_N and Q pins past the quad, on site columns
@@ -310,14 +315,21 @@ def draw(devices, frame):
     canvas.pin(n["vbn"], "Metal2", x_bias - TRACK // 2, t0 + TRACK // 2 + RULES["M2.b"], x_bias + TRACK // 2,
                l1 - TRACK // 2 - RULES["M2.b"])
 
-    # Join the data pair and the quad: Q_N and Q over both, D and Q on the bridges, sd and sq, D_N and Q_N above
+    # Join the data pair and the quad: Q_N and Q over both, D on the bridges, sd and sq, D_N above
+    # The Q_N gates of the quad go up to L3, to keep L2 empty between them and sq.
     y_pair, y_quad = pair.y(pair.gate_row), quad.y(quad.gate_row)
     pair_tracks = pair.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["d"]: y_pair, n["d_n"]: l2}, source=l1)
-    quad_tracks = quad.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["q"]: y_quad, n["q_n"]: l2}, source=l1)
-    canvas.track(t0, pair_tracks[(n["q_n"], t0)][1], x_q_n)
-    canvas.track(t1, pair_tracks[(n["q"], t1)][1], x_q)
-    canvas.track(y_quad, quad_tracks[(n["q"], y_quad)][1], x_q)
-    canvas.track(l2, quad_tracks[(n["q_n"], l2)][1], x_q_n)
+    quad_tracks = quad.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["q_n"]: l3}, source=l1)
+    canvas.track(y_q_n, pair_tracks[(n["q_n"], y_q_n)][1], x_q_n)
+    canvas.track(y_q, pair_tracks[(n["q"], y_q)][1], x_q)
+    canvas.track(l3, quad_tracks[(n["q_n"], l3)][1], x_q_n)
+
+    # Drop each Q bridge of the quad straight onto the Q drain track, so that no gate track runs along the row
+    for index, (gate, _) in enumerate(quad.units):
+        if gate == n["q"]:
+            quad.bridge_via(index)
+            x = quad.inner(index)
+            canvas.box("Metal2", x - TRACK // 2, y_q, x + TRACK // 2, y_quad + REACH)
 
     # Bring sd up to the pair's source, and sq over the pair and down to the quad's source
     riser(canvas, x_sd, t0 - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(t0, l1))
@@ -338,12 +350,12 @@ def draw(devices, frame):
     load_q = Resistor(canvas, x1, y_r, r[1].w, r[1].l)
     load_q_n = Resistor(canvas, x2, y_r, r[2].w, r[2].l)
     quad.bridge_up(index_q, head_low, via=False)
-    stub_to_head(canvas, quad.inner(index_q + 1), l2, head_low)
+    stub_to_head(canvas, quad.inner(index_q + 1), l3, head_low)
     for head in (load_q.heads[0], load_q_n.heads[1]):
         canvas.box("Metal1", head - HEAD_HALF, head_low, head + HEAD_HALF, vdd_low)
 
     # Bring Q_N and Q up to pins past the quad
-    for x, y, vias, net in ((x_q_n, t0, (t0, l2), n["q_n"]), (x_q, t1, (t1, y_quad), n["q"])):
+    for x, y, vias, net in ((x_q_n, y_q_n, (y_q_n, l3), n["q_n"]), (x_q, y_q, (y_q,), n["q"])):
         box = riser(canvas, x, y - VIA_PAD_LONG // 2, top, vias=vias, width=PIN_WIDTH)
         canvas.pin(net, "Metal1", *box)
 

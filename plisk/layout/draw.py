@@ -224,6 +224,7 @@ class FingerRow:
     never rise past its bridges, and only track 0 is sure to fit over its diffusion.
     A row drawn with joined=row starts on the last column of that row, which must carry its outer net, and leaves
     that column's contacts and Metal1 to it. Where the two finger widths differ, the Activ steps on that column.
+    tracks sets the local y of the two Metal2 tracks over the diffusion, TRACKS unless given.
     """
 
     TRACKS = (165, 575)
@@ -237,8 +238,9 @@ class FingerRow:
         return cls.TRACKS[1] + VIA_PAD_LONG // 2 + RULES["Cnt.c"] - RULES["M1.c1"]
 
     def __init__(self, canvas, x, base, length, finger, units, outer, floor, mirror=False, bridges=True, tight=False,
-                 joined=None):
+                 joined=None, tracks=None):
         self.canvas = canvas
+        self.tracks = tracks or self.TRACKS
         self.bridges = bridges
         self.tight = tight
         self.joined = joined
@@ -357,9 +359,11 @@ class FingerRow:
 
     def column_to_track(self, column, track):
         """Via from a column to Metal2 over the diffusion, at local track 0 or 1."""
-        local = self.TRACKS[track]
+        local = self.tracks[track]
         if local + VIA_PAD_LONG // 2 > self.column_end:
             raise ValueError(f"a finger of {self.finger} nm is too narrow for Metal2 track {track}")
+        if local - VIA_PAD_LONG // 2 < self.floor:
+            raise ValueError(f"Metal2 track {track} at {local} nm puts its via pad under the floor of the row")
         self.canvas.via(column, self.y(local))
         return self.y(local)
 
