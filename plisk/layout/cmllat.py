@@ -147,6 +147,12 @@ def draw(devices, frame):
     finger = {number: fingers(m[number], band, least)[1] for number in (1, 3, 5, 6, 8, 9)}
     finger.update({number: fingers(m[number], band)[1] for number in (7, 10, 11)})
 
+    # Set two drain tracks at the ends of the columns, as far apart as the rows allow, for the rows whose drain nets
+    # run side by side: the pair and the quad (Q_N, Q), the clock pair (sd, sq) and XM7 (tail, under sd)
+    apart = (floor + VIA_PAD_LONG // 2,
+             min(finger[number] for number in (1, 3, 5, 7)) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
+    y_low, y_high = (low + track for track in apart)
+
     # Place the clock stage at the left side: XM8 and XM9 on one source column, each finger as drawn
     stage_ck = FingerRow(canvas, EDGE_GAP, low, m[8].l, finger[8], [(n["ck"], n["cks_n"])] * (m[8].ng // 2),
                          n["cs"], floor)
@@ -161,7 +167,7 @@ def draw(devices, frame):
     probe = FingerRow(Canvas("probe"), x, low, m[5].l, finger[5], [(None, None)] * total, n["tail"], floor)
     x4, x3, xm5_units = clock_loads(probe, m[5].ng // 2, r, n)
     clock_units = [(n["cks"], n["sd"]) if index in xm5_units else (n["cks_n"], n["sq"]) for index in range(total)]
-    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor)
+    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor, tracks=apart)
 
     # Set the Metal2 levels over the rows, and one more above them for a wire that crosses without a via
     l1, l2, l3 = levels([stage_ck, stage_ck_n, clock], frame)[:3]
@@ -172,7 +178,8 @@ def draw(devices, frame):
     x_sq = clock.outers()[-1] + RISER_TO_COLUMN
     x_tail = x_sq + END_TO_END
     x = x_tail + RISER_TO_COLUMN - half - RULES["Cnt.c"]
-    lower = FingerRow(canvas, x, low, m[7].l, finger[7], [(n["vbn"], n["tail"])] * (m[7].ng // 2), n["vss"], floor)
+    lower = FingerRow(canvas, x, low, m[7].l, finger[7], [(n["vbn"], n["tail"])] * (m[7].ng // 2), n["vss"], floor,
+                      tracks=apart)
     y_bias = lower.y(lower.gate_row)
     upper_base = y_bias + lower.gate_row
     upper = FingerRow(canvas, x, upper_base, m[11].l, finger[11], [(n["vbn"], n["ct"])] * (m[11].ng // 2),
@@ -192,15 +199,11 @@ def draw(devices, frame):
     x_d = x_d_n + SITE
 
     # Place the data pair and the quad, each with its halves interleaved, sq coming down on the quad's first column
-    # Their drain tracks lie at the ends of the columns, as far apart as the row allows, because Q and Q_N couple
-    # over the whole of both rows.
-    apart = (floor + VIA_PAD_LONG // 2,
-             min(finger[1], finger[3]) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
     x = x_d + RISER_TO_COLUMN - half - RULES["Cnt.c"]
     pair = FingerRow(canvas, x, low, m[1].l, finger[1], alternate(m[1], m[2]), n["sd"], floor, tracks=apart)
     x = max(pair.right + RULES["Act.b"], pair.outers()[-1] + END_TO_JOG - half - RULES["Cnt.c"])
     quad = FingerRow(canvas, x, low, m[3].l, finger[3], alternate(m[3], m[4]), n["sq"], floor, tracks=apart)
-    y_q_n, y_q = (low + track for track in apart)
+    y_q_n, y_q = y_low, y_high
     x_sq_down = quad.outers()[0]
 
     # Place the Q_N and Q pins past the quad, on site columns
@@ -274,14 +277,14 @@ def draw(devices, frame):
     for index in range(len(upper.units)):
         upper.column_up(upper.inner(index), l3)
     last = lower.inner(len(lower.units) - 1)
-    canvas.track(t1, x_tail, last)
+    canvas.track(y_high, x_tail, last)
     canvas.track(y_bias, lower.inner(0), last)
-    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, t1)
+    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, y_high)
 
     # Take the tail from the clock pair's source down to the XM7 drains, and sq from its drains up over the stack
-    riser(canvas, x_sq, t1 - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(t1, l2))
-    riser(canvas, x_tail, t1 - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(t1, l1))
-    canvas.track(t1, clock_tracks[(n["sq"], t1)][0], x_sq)
+    riser(canvas, x_sq, y_high - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(y_high, l2))
+    riser(canvas, x_tail, y_high - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_high, l1))
+    canvas.track(y_high, clock_tracks[(n["sq"], y_high)][0], x_sq)
     canvas.track(l1, clock_tracks[(n["tail"], l1)][0], x_tail)
 
     # Hold the series gates at VDD, join its sources (ct) to the XM11 drains and its drains (cs) to the stage over
@@ -301,18 +304,18 @@ def draw(devices, frame):
     canvas.box("Metal2", x_stage_cs - TRACK // 2, over - TRACK // 2, x_series_cs + TRACK // 2, over + TRACK // 2)
 
     # Carry sd over the stack on its first track and sq on L2, then on L1 under the series device
-    canvas.track(t0, clock_tracks[(n["sd"], t0)][0], x_sd)
+    canvas.track(y_low, clock_tracks[(n["sd"], y_low)][0], x_sd)
     x_sq_drop = upper.inner(len(upper.units) // 2)
     canvas.track(l2, x_sq, x_sq_drop)
     canvas.jog(x_sq_drop, l2, l1)
     canvas.track(l1, x_sq_drop, x_sq_up)
-    canvas.text("Metal2.text", n["sd"], (lower.inner(0) + lower.inner(1)) // 2, t0)
+    canvas.text("Metal2.text", n["sd"], (lower.inner(0) + lower.inner(1)) // 2, y_low)
     canvas.text("Metal2.text", n["sq"], (lower.inner(1) + lower.inner(2)) // 2, l2)
 
     # Bring VBN out on a Metal2 pin under the series device, between sd and sq
     x_bias = ceil_to(last + END_TO_END, SITE)
     canvas.track(y_bias, last, x_bias)
-    canvas.pin(n["vbn"], "Metal2", x_bias - TRACK // 2, t0 + TRACK // 2 + RULES["M2.b"], x_bias + TRACK // 2,
+    canvas.pin(n["vbn"], "Metal2", x_bias - TRACK // 2, y_low + TRACK // 2 + RULES["M2.b"], x_bias + TRACK // 2,
                l1 - TRACK // 2 - RULES["M2.b"])
 
     # Join the data pair and the quad: Q_N and Q over both, D on the bridges, sd and sq, D_N above
@@ -332,7 +335,7 @@ def draw(devices, frame):
             canvas.box("Metal2", x - TRACK // 2, y_q, x + TRACK // 2, y_quad + REACH)
 
     # Bring sd up to the pair's source, and sq over the pair and down to the quad's source
-    riser(canvas, x_sd, t0 - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(t0, l1))
+    riser(canvas, x_sd, y_low - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_low, l1))
     canvas.track(l1, x_sd, pair.outers()[0])
     canvas.jog(x_sq_up, l1, l3)
     canvas.track(l3, x_sq_up, x_sq_down)
