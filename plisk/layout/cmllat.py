@@ -334,12 +334,12 @@ def draw(devices, frame):
             x = quad.inner(index)
             canvas.box("Metal2", x - TRACK // 2, y_q, x + TRACK // 2, y_quad + REACH)
 
-    # Bring sd up to the pair's source, and sq over the pair and down to the quad's source
+    # Bring sd up to the pair's source, and sq over the pair above L3, clear of D_N, down to the quad's source
     riser(canvas, x_sd, y_low - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_low, l1))
     canvas.track(l1, x_sd, pair.outers()[0])
-    canvas.jog(x_sq_up, l1, l3)
-    canvas.track(l3, x_sq_up, x_sq_down)
-    canvas.jog(x_sq_down, l3, l1)
+    canvas.jog(x_sq_up, l1, over)
+    canvas.track(over, x_sq_up, x_sq_down)
+    canvas.jog(x_sq_down, over, l1)
 
     # Bring D and D_N down to pins beside the pair
     pin_low = frame.rail // 2 + RULES["M1.b"]
