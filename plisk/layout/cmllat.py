@@ -147,11 +147,13 @@ def draw(devices, frame):
     finger = {number: fingers(m[number], band, least)[1] for number in (1, 3, 5, 6, 8, 9)}
     finger.update({number: fingers(m[number], band)[1] for number in (7, 10, 11)})
 
-    # Set two drain tracks at the ends of the columns, as far apart as the rows allow, for the rows whose drain nets
-    # run side by side: the pair and the quad (Q_N, Q), the clock pair (sd, sq) and XM7 (tail, under sd)
+    # Set the drain tracks of the pair and the quad at the ends of their columns, to keep Q and Q_N apart
+    # The clock pair and XM7 lower only the track that carries sd. Raising sq and the tail as well brings them
+    # nearer the cks_n and VBN bridges, and the extracted divider ran slower that way.
     apart = (floor + VIA_PAD_LONG // 2,
-             min(finger[number] for number in (1, 3, 5, 7)) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
-    y_low, y_high = (low + track for track in apart)
+             min(finger[1], finger[3]) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
+    lowered = (apart[0], FingerRow.TRACKS[1])
+    y_low, y_high, y_mid = low + apart[0], low + apart[1], low + lowered[1]
 
     # Place the clock stage at the left side: XM8 and XM9 on one source column, each finger as drawn
     stage_ck = FingerRow(canvas, EDGE_GAP, low, m[8].l, finger[8], [(n["ck"], n["cks_n"])] * (m[8].ng // 2),
@@ -167,7 +169,7 @@ def draw(devices, frame):
     probe = FingerRow(Canvas("probe"), x, low, m[5].l, finger[5], [(None, None)] * total, n["tail"], floor)
     x4, x3, xm5_units = clock_loads(probe, m[5].ng // 2, r, n)
     clock_units = [(n["cks"], n["sd"]) if index in xm5_units else (n["cks_n"], n["sq"]) for index in range(total)]
-    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor, tracks=apart)
+    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor, tracks=lowered)
 
     # Set the Metal2 levels over the rows, and one more above them for a wire that crosses without a via
     l1, l2, l3 = levels([stage_ck, stage_ck_n, clock], frame)[:3]
@@ -179,7 +181,7 @@ def draw(devices, frame):
     x_tail = x_sq + END_TO_END
     x = x_tail + RISER_TO_COLUMN - half - RULES["Cnt.c"]
     lower = FingerRow(canvas, x, low, m[7].l, finger[7], [(n["vbn"], n["tail"])] * (m[7].ng // 2), n["vss"], floor,
-                      tracks=apart)
+                      tracks=lowered)
     y_bias = lower.y(lower.gate_row)
     upper_base = y_bias + lower.gate_row
     upper = FingerRow(canvas, x, upper_base, m[11].l, finger[11], [(n["vbn"], n["ct"])] * (m[11].ng // 2),
@@ -277,14 +279,14 @@ def draw(devices, frame):
     for index in range(len(upper.units)):
         upper.column_up(upper.inner(index), l3)
     last = lower.inner(len(lower.units) - 1)
-    canvas.track(y_high, x_tail, last)
+    canvas.track(y_mid, x_tail, last)
     canvas.track(y_bias, lower.inner(0), last)
-    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, y_high)
+    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, y_mid)
 
     # Take the tail from the clock pair's source down to the XM7 drains, and sq from its drains up over the stack
-    riser(canvas, x_sq, y_high - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(y_high, l2))
-    riser(canvas, x_tail, y_high - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_high, l1))
-    canvas.track(y_high, clock_tracks[(n["sq"], y_high)][0], x_sq)
+    riser(canvas, x_sq, y_mid - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(y_mid, l2))
+    riser(canvas, x_tail, y_mid - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_mid, l1))
+    canvas.track(y_mid, clock_tracks[(n["sq"], y_mid)][0], x_sq)
     canvas.track(l1, clock_tracks[(n["tail"], l1)][0], x_tail)
 
     # Hold the series gates at VDD, join its sources (ct) to the XM11 drains and its drains (cs) to the stage over
