@@ -581,6 +581,29 @@ def test_latch_fingers_equal_the_schematic():
     assert clock == {devices["XM5"].nets["g"]: devices["XM5"].ng // 2, devices["XM6"].nets["g"]: devices["XM6"].ng // 2}
 
 
+def test_drain_tracks_at_the_floor_and_the_column_end():
+    # A 0.9 um finger on a floor of -80 nm: a via pad (290 nm long) fits from -80 nm up to the column end at
+    # 900 - 70 + 50 = 880 nm, so its centre lies between 65 and 735 nm
+    row = FingerRow(Canvas("tracks"), 0, 480, 130, 900, [("A", "B")], "S", -80, tracks=(65, 735))
+    ys = [row.column_to_track(row.inner(0), track) for track in (0, 1)]
+    print(f"tracks at {ys} nm", flush=True)
+    assert ys == [545, 1215]
+    for tracks, track, words in (((60, 735), 0, "under the floor"), ((65, 740), 1, "too narrow")):
+        row = FingerRow(Canvas("tracks"), 0, 480, 130, 900, [("A", "B")], "S", -80, tracks=tracks)
+        with pytest.raises(ValueError, match=words):
+            row.column_to_track(row.inner(0), track)
+
+
+def test_latch_drain_tracks_apart():
+    # The floor is 220 + 180 - 480 = -80 nm (rail half, M1.b, NMOS band bottom), so the lowest via centre is at
+    # -80 + 145 = 65 nm. The highest is 880 - 145 = 735 nm on a 0.9 um finger, and the default upper track is 575 nm.
+    rows = layout.generate(LATCH, CASES / f"{LATCH}.spice")[2]
+    for name in ("XM1/XM2", "XM3/XM4", "XM5/XM6", "XM7"):
+        print(f"{name}: drain tracks at {rows[name].tracks} nm", flush=True)
+    assert rows["XM1/XM2"].tracks == rows["XM3/XM4"].tracks == (65, 735)
+    assert rows["XM5/XM6"].tracks == rows["XM7"].tracks == (65, 575)
+
+
 def test_latch_tails_share_their_bridges(latch):
     # Each XM11 unit stands on an XM7 unit's bridge, so four gates share one bridge and its three contacts
     rows = layout.generate(LATCH, CASES / f"{LATCH}.spice")[2]
