@@ -359,9 +359,9 @@ def draw(devices, frame):
     for head in (load_q.heads[0], load_q_n.heads[1]):
         canvas.box("Metal1", head - HEAD_HALF, head_low, head + HEAD_HALF, vdd_low)
 
-    # Bring Q_N and Q up to pins past the quad
-    for x, y, vias, net in ((x_q_n, y_q_n, (y_q_n, l3), n["q_n"]), (x_q, y_q, (y_q,), n["q"])):
-        box = riser(canvas, x, y - VIA_PAD_LONG // 2, top, vias=vias, width=PIN_WIDTH)
+    # Bring Q_N and Q up to pins past the quad, ending them at L3 (Q_N) and L1 (Q) to keep them short
+    for x, y, end, vias, net in ((x_q_n, y_q_n, l3, (y_q_n, l3), n["q_n"]), (x_q, y_q, l1, (y_q,), n["q"])):
+        box = riser(canvas, x, y - VIA_PAD_LONG // 2, end + VIA_PAD_LONG // 2, vias=vias, width=PIN_WIDTH)
         canvas.pin(net, "Metal1", *box)
 
     rows = {"XM1/XM2": pair, "XM3/XM4": quad, "XM5/XM6": clock, "XM7": lower, "XM8": stage_ck, "XM9": stage_ck_n,
