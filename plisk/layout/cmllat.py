@@ -344,7 +344,8 @@ def draw(devices, frame):
     canvas.jog(x_sq_down, over, l1)
 
     # Bring D and D_N down to pins beside the pair
-    pin_low = frame.rail // 2 + RULES["M1.b"]
+    # The pins stop short of the rail, leaving room for a router's via with M2.b on either side under the D track.
+    pin_low = y_pair - TRACK // 2 - 2 * RULES["M2.b"] - 2 * REACH
     canvas.track(y_pair, x_d, pair_tracks[(n["d"], y_pair)][0])
     canvas.track(l2, x_d_n, pair_tracks[(n["d_n"], l2)][0])
     for x, y, net in ((x_d, y_pair, n["d"]), (x_d_n, l2, n["d_n"])):
