@@ -147,6 +147,14 @@ def draw(devices, frame):
     finger = {number: fingers(m[number], band, least)[1] for number in (1, 3, 5, 6, 8, 9)}
     finger.update({number: fingers(m[number], band)[1] for number in (7, 10, 11)})
 
+    # Set the drain tracks of the pair and the quad at the ends of their columns, to keep Q and Q_N apart
+    # The clock pair and XM7 lower only the track that carries sd. Raising sq and the tail as well brings them
+    # nearer the cks_n and VBN bridges, and the extracted divider ran slower that way.
+    apart = (floor + VIA_PAD_LONG // 2,
+             min(finger[1], finger[3]) - RULES["Cnt.c"] + RULES["M1.c1"] - VIA_PAD_LONG // 2)
+    lowered = (apart[0], FingerRow.TRACKS[1])
+    y_low, y_high, y_mid = low + apart[0], low + apart[1], low + lowered[1]
+
     # Place the clock stage at the left side: XM8 and XM9 on one source column, each finger as drawn
     stage_ck = FingerRow(canvas, EDGE_GAP, low, m[8].l, finger[8], [(n["ck"], n["cks_n"])] * (m[8].ng // 2),
                          n["cs"], floor)
@@ -161,7 +169,7 @@ def draw(devices, frame):
     probe = FingerRow(Canvas("probe"), x, low, m[5].l, finger[5], [(None, None)] * total, n["tail"], floor)
     x4, x3, xm5_units = clock_loads(probe, m[5].ng // 2, r, n)
     clock_units = [(n["cks"], n["sd"]) if index in xm5_units else (n["cks_n"], n["sq"]) for index in range(total)]
-    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor)
+    clock = FingerRow(canvas, x, low, m[5].l, finger[5], clock_units, n["tail"], floor, tracks=lowered)
 
     # Set the Metal2 levels over the rows, and one more above them for a wire that crosses without a via
     l1, l2, l3 = levels([stage_ck, stage_ck_n, clock], frame)[:3]
@@ -172,7 +180,8 @@ def draw(devices, frame):
     x_sq = clock.outers()[-1] + RISER_TO_COLUMN
     x_tail = x_sq + END_TO_END
     x = x_tail + RISER_TO_COLUMN - half - RULES["Cnt.c"]
-    lower = FingerRow(canvas, x, low, m[7].l, finger[7], [(n["vbn"], n["tail"])] * (m[7].ng // 2), n["vss"], floor)
+    lower = FingerRow(canvas, x, low, m[7].l, finger[7], [(n["vbn"], n["tail"])] * (m[7].ng // 2), n["vss"], floor,
+                      tracks=lowered)
     y_bias = lower.y(lower.gate_row)
     upper_base = y_bias + lower.gate_row
     upper = FingerRow(canvas, x, upper_base, m[11].l, finger[11], [(n["vbn"], n["ct"])] * (m[11].ng // 2),
@@ -193,9 +202,10 @@ def draw(devices, frame):
 
     # Place the data pair and the quad, each with its halves interleaved, sq coming down on the quad's first column
     x = x_d + RISER_TO_COLUMN - half - RULES["Cnt.c"]
-    pair = FingerRow(canvas, x, low, m[1].l, finger[1], alternate(m[1], m[2]), n["sd"], floor)
+    pair = FingerRow(canvas, x, low, m[1].l, finger[1], alternate(m[1], m[2]), n["sd"], floor, tracks=apart)
     x = max(pair.right + RULES["Act.b"], pair.outers()[-1] + END_TO_JOG - half - RULES["Cnt.c"])
-    quad = FingerRow(canvas, x, low, m[3].l, finger[3], alternate(m[3], m[4]), n["sq"], floor)
+    quad = FingerRow(canvas, x, low, m[3].l, finger[3], alternate(m[3], m[4]), n["sq"], floor, tracks=apart)
+    y_q_n, y_q = y_low, y_high
     x_sq_down = quad.outers()[0]
 
     # Place the Q_N and Q pins past the quad, on site columns
@@ -269,14 +279,14 @@ def draw(devices, frame):
     for index in range(len(upper.units)):
         upper.column_up(upper.inner(index), l3)
     last = lower.inner(len(lower.units) - 1)
-    canvas.track(t1, x_tail, last)
+    canvas.track(y_mid, x_tail, last)
     canvas.track(y_bias, lower.inner(0), last)
-    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, t1)
+    canvas.text("Metal2.text", n["tail"], (lower.inner(0) + lower.inner(1)) // 2, y_mid)
 
     # Take the tail from the clock pair's source down to the XM7 drains, and sq from its drains up over the stack
-    riser(canvas, x_sq, t1 - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(t1, l2))
-    riser(canvas, x_tail, t1 - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(t1, l1))
-    canvas.track(t1, clock_tracks[(n["sq"], t1)][0], x_sq)
+    riser(canvas, x_sq, y_mid - VIA_PAD_LONG // 2, l2 + VIA_PAD_LONG // 2, vias=(y_mid, l2))
+    riser(canvas, x_tail, y_mid - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_mid, l1))
+    canvas.track(y_mid, clock_tracks[(n["sq"], y_mid)][0], x_sq)
     canvas.track(l1, clock_tracks[(n["tail"], l1)][0], x_tail)
 
     # Hold the series gates at VDD, join its sources (ct) to the XM11 drains and its drains (cs) to the stage over
@@ -296,38 +306,46 @@ def draw(devices, frame):
     canvas.box("Metal2", x_stage_cs - TRACK // 2, over - TRACK // 2, x_series_cs + TRACK // 2, over + TRACK // 2)
 
     # Carry sd over the stack on its first track and sq on L2, then on L1 under the series device
-    canvas.track(t0, clock_tracks[(n["sd"], t0)][0], x_sd)
+    canvas.track(y_low, clock_tracks[(n["sd"], y_low)][0], x_sd)
     x_sq_drop = upper.inner(len(upper.units) // 2)
     canvas.track(l2, x_sq, x_sq_drop)
     canvas.jog(x_sq_drop, l2, l1)
     canvas.track(l1, x_sq_drop, x_sq_up)
-    canvas.text("Metal2.text", n["sd"], (lower.inner(0) + lower.inner(1)) // 2, t0)
+    canvas.text("Metal2.text", n["sd"], (lower.inner(0) + lower.inner(1)) // 2, y_low)
     canvas.text("Metal2.text", n["sq"], (lower.inner(1) + lower.inner(2)) // 2, l2)
 
     # Bring VBN out on a Metal2 pin under the series device, between sd and sq
     x_bias = ceil_to(last + END_TO_END, SITE)
     canvas.track(y_bias, last, x_bias)
-    canvas.pin(n["vbn"], "Metal2", x_bias - TRACK // 2, t0 + TRACK // 2 + RULES["M2.b"], x_bias + TRACK // 2,
+    canvas.pin(n["vbn"], "Metal2", x_bias - TRACK // 2, y_low + TRACK // 2 + RULES["M2.b"], x_bias + TRACK // 2,
                l1 - TRACK // 2 - RULES["M2.b"])
 
-    # Join the data pair and the quad: Q_N and Q over both, D and Q on the bridges, sd and sq, D_N and Q_N above
+    # Join the data pair and the quad: Q_N and Q over both, D on the bridges, sd and sq, D_N above
+    # The Q_N gates of the quad go up to L3, to keep L2 empty between them and sq.
     y_pair, y_quad = pair.y(pair.gate_row), quad.y(quad.gate_row)
     pair_tracks = pair.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["d"]: y_pair, n["d_n"]: l2}, source=l1)
-    quad_tracks = quad.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["q"]: y_quad, n["q_n"]: l2}, source=l1)
-    canvas.track(t0, pair_tracks[(n["q_n"], t0)][1], x_q_n)
-    canvas.track(t1, pair_tracks[(n["q"], t1)][1], x_q)
-    canvas.track(y_quad, quad_tracks[(n["q"], y_quad)][1], x_q)
-    canvas.track(l2, quad_tracks[(n["q_n"], l2)][1], x_q_n)
+    quad_tracks = quad.join(drains={n["q_n"]: 0, n["q"]: 1}, gates={n["q_n"]: l3}, source=l1)
+    canvas.track(y_q_n, pair_tracks[(n["q_n"], y_q_n)][1], x_q_n)
+    canvas.track(y_q, pair_tracks[(n["q"], y_q)][1], x_q)
+    canvas.track(l3, quad_tracks[(n["q_n"], l3)][1], x_q_n)
 
-    # Bring sd up to the pair's source, and sq over the pair and down to the quad's source
-    riser(canvas, x_sd, t0 - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(t0, l1))
+    # Drop each Q bridge of the quad straight onto the Q drain track, so that no gate track runs along the row
+    for index, (gate, _) in enumerate(quad.units):
+        if gate == n["q"]:
+            quad.bridge_via(index)
+            x = quad.inner(index)
+            canvas.box("Metal2", x - TRACK // 2, y_q, x + TRACK // 2, y_quad + REACH)
+
+    # Bring sd up to the pair's source, and sq over the pair above L3, clear of D_N, down to the quad's source
+    riser(canvas, x_sd, y_low - VIA_PAD_LONG // 2, l1 + VIA_PAD_LONG // 2, vias=(y_low, l1))
     canvas.track(l1, x_sd, pair.outers()[0])
-    canvas.jog(x_sq_up, l1, l3)
-    canvas.track(l3, x_sq_up, x_sq_down)
-    canvas.jog(x_sq_down, l3, l1)
+    canvas.jog(x_sq_up, l1, over)
+    canvas.track(over, x_sq_up, x_sq_down)
+    canvas.jog(x_sq_down, over, l1)
 
     # Bring D and D_N down to pins beside the pair
-    pin_low = frame.rail // 2 + RULES["M1.b"]
+    # The pins stop short of the rail, leaving room for a router's via with M2.b on either side under the D track.
+    pin_low = y_pair - TRACK // 2 - 2 * RULES["M2.b"] - 2 * REACH
     canvas.track(y_pair, x_d, pair_tracks[(n["d"], y_pair)][0])
     canvas.track(l2, x_d_n, pair_tracks[(n["d_n"], l2)][0])
     for x, y, net in ((x_d, y_pair, n["d"]), (x_d_n, l2, n["d_n"])):
@@ -338,13 +356,13 @@ def draw(devices, frame):
     load_q = Resistor(canvas, x1, y_r, r[1].w, r[1].l)
     load_q_n = Resistor(canvas, x2, y_r, r[2].w, r[2].l)
     quad.bridge_up(index_q, head_low, via=False)
-    stub_to_head(canvas, quad.inner(index_q + 1), l2, head_low)
+    stub_to_head(canvas, quad.inner(index_q + 1), l3, head_low)
     for head in (load_q.heads[0], load_q_n.heads[1]):
         canvas.box("Metal1", head - HEAD_HALF, head_low, head + HEAD_HALF, vdd_low)
 
-    # Bring Q_N and Q up to pins past the quad
-    for x, y, vias, net in ((x_q_n, t0, (t0, l2), n["q_n"]), (x_q, t1, (t1, y_quad), n["q"])):
-        box = riser(canvas, x, y - VIA_PAD_LONG // 2, top, vias=vias, width=PIN_WIDTH)
+    # Bring Q_N and Q up to pins past the quad, ending them at L3 (Q_N) and L1 (Q) to keep them short
+    for x, y, end, vias, net in ((x_q_n, y_q_n, l3, (y_q_n, l3), n["q_n"]), (x_q, y_q, l1, (y_q,), n["q"])):
+        box = riser(canvas, x, y - VIA_PAD_LONG // 2, end + VIA_PAD_LONG // 2, vias=vias, width=PIN_WIDTH)
         canvas.pin(net, "Metal1", *box)
 
     rows = {"XM1/XM2": pair, "XM3/XM4": quad, "XM5/XM6": clock, "XM7": lower, "XM8": stage_ck, "XM9": stage_ck_n,
