@@ -10,6 +10,7 @@ The xschem schematic of each cell is its source. The netlist, layout and LEF are
 |---|---|---|---|---|---|
 | plk_bias_1 | Replica bias for every tail | VBN, VDD, VSS | 77.76 by 3.78 | 162 | full |
 | plk_cmlbuf_1 | CML buffer | A, A_N, X, X_N, VBN, VDD, VSS | 22.08 by 3.78 | 46 | compact |
+| plk_cmllat_1 | CML D latch, transparent while CK is high | D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS | 68.64 by 3.78 | 143 | compact |
 | plk_c2d_1 | CMOS to CML | A (CMOS), X, X_N, VBN, VDD, VSS | 23.04 by 3.78 | 48 | full |
 | plk_d2c_1 | CML to CMOS | A, A_N, X (CMOS), VBN, VDD, VSS | 27.36 by 3.78 | 57 | full |
 

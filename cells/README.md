@@ -190,6 +190,67 @@ The self-oscillation does not reach the 1.5 GHz row in any trial. Its frequency 
 
 XR5 sets the high level of `cks` and with it the latch's tail drain voltage. At 1.9 um the latch tail with the latch transparent carries 1.3% less than the replica at typ and at slow, and in hold 1.7% (typ) and 4.5% (slow) more (ngspice operating points of the same trials). The replica's `ckh` is 0.811 VDD against `cks` at 0.794 VDD (typ) and 0.805 VDD (slow).
 
+### Layout
+
+The latch holds NMOS devices alone, so it is drawn on the compact frame (architecture, "Row frame"), 68.64 by 3.78 um (143 sites, 259.46 um2). NWell is one piece: the kit's band from the left edge to x = 23.71 um, the kit's band from x = 42.14 um to the right edge, and a strip from y = 3.39 um to the top that holds the NWell tie under VDD and joins the two. The five loads lie in the two bands. The stacked tails and XM10 use the double-height interior between them.
+
+| Region | x (um) | What it holds |
+|---|---|---|
+| Left NWell band, lower half | 0.15 to 11.67 | XM8 (ten 0.88 um fingers) and XM9 (twelve 0.9 um fingers) on one source column, with the CK and CK_N pins over them |
+| Left NWell band, lower half | 12.54 to 23.04 | XM5 and XM6 as one device of twenty 0.9 um fingers on the tail, the four XM5 units spread among the six XM6 units |
+| Left NWell band, upper half | 9.01 to 22.10 | XR5 over the clock stage, then XR4 (cks_n) and XR3 (cks) over the clock pair |
+| Interior, lower row | 24.02 to 39.28 | eleven units (22 fingers) of XM7 |
+| Interior, upper row | 24.02 to 39.28 | eleven units of XM11, mirrored, each standing on the bridge of an XM7 unit |
+| Interior, upper row | 39.49 to 41.83 | XM10, gates tied up into the VDD rail, with the VBN pin under it |
+| Right NWell band, lower half | 43.20 to 43.68 | D_N and D pins |
+| Right NWell band, lower half | 43.92 to 52.38 | XM1 and XM2 as one merged device of sixteen 0.9 um fingers on sd |
+| Right NWell band, lower half | 52.59 to 67.17 | XM3 and XM4 as one merged device of twenty-eight 0.9 um fingers on sq |
+| Right NWell band, lower half | 67.68 to 68.16 | Q_N and Q pins |
+| Right NWell band, upper half | 56.09 to 63.67 | XR1 (Q) and XR2 (Q_N) over the quad |
+
+The halves of the data pair and of the quad alternate unit by unit (architecture, "Devices"). The load heads of XR1 and XR2 stand on the quad, Q on an XM3 bridge and Q_N on the next XM4 gate stub, and their VDD heads face outwards to the rail. Each XM11 unit shares one poly bridge with the XM7 unit under it, so VBN joins both tails on one Metal2 track.
+
+Q and Q_N set the speed of the latch, so their wiring is kept short and apart. Their drain tracks lie at the two ends of the drain columns, 0.67 um apart. The XM3 bridges (Q) drop straight onto the Q drain track, so no Q gate track runs along the quad. The XM4 gates (Q_N) go up to L3, which leaves L2 empty between them and the quad's source track. sq crosses the data pair on the level above L3, which has no vias, so that it stays clear of D_N. The clock pair stands at the left end of the tails and the data pair at the right end, so sd and sq cross the stacked tails, and cs runs about 28 um from the clock stage to XM10.
+
+| y (um) | Metal2 level | Nets |
+|---|---|---|
+| 0.545 | lower drain track | sd (XM5 drains, carried over XM7 to its riser), Q_N (XM1 and XM3 drains) |
+| 0.645 | clock stage drains | cks_n (XM8) |
+| 1.055 | upper drain track of the clock stage, clock pair and XM7 | cks (XM9), sq (XM6), tail (XM7) |
+| 1.215 | upper drain track of the pair and quad | Q (XM2 and XM4 drains and the XM3 bridges) |
+| 1.65 and 1.67 | bridges | CK, CK_N, cks_n (XM6), VBN, D |
+| 2.125 | L1, sources | cs, tail (XM5 and XM6), sq (under XM10), sd (pair), sq (quad) |
+| 2.535 | L2 | cks (XM5), sq (over the stacked tails), cs (XM10 drains), D_N |
+| 2.945 | L3 | cm, ct (XM11 drains, XM10 sources), Q_N (XM4 gates) |
+| 3.355 | above L3, no vias | cs from the clock stage to XM10, sq over the data pair |
+
+| Pin | Layer | x (um) | y (um) |
+|---|---|---|---|
+| CK | Metal1 | 2.88 | 2.45 to 3.38 |
+| CK_N | Metal1 | 5.76 | 2.45 to 3.38 |
+| VBN | Metal2 | 39.36 | 0.855 to 1.815 |
+| D_N | Metal1 | 43.20 | 0.86 to 2.68 |
+| D | Metal1 | 43.68 | 0.86 to 1.815 |
+| Q_N | Metal1 | 67.68 | 0.40 to 3.09 |
+| Q | Metal1 | 68.16 | 1.07 to 2.27 |
+
+Every signal pin is 0.21 um wide, enough for a Via1 and its Metal1 enclosure, and keeps at least 0.5 um free of Metal2 for a router's via. These figures come from `plisk build plk_cmllat_1` and the LEF that it writes. The inner nets `tail`, `sd`, `sq`, `cks` and `cks_n` are labelled in the top cell, so the benches probe them on the extracted netlist.
+
+The wiring that Magic extracts costs the latch much of its speed. The table gives the capacitance of each net in the extracted netlist of `signoff run` (each coupling counted on both of its nets), for the first drawing of the latch and for this one, which moved the Q and Q_N drain tracks apart and shortened the pins.
+
+| Net | First drawing (fF) | This drawing (fF) | Largest parts now |
+|---|---|---|---|
+| Q | 15.6 | 11.3 | Q_N 3.8, sq 3.6, VSS 1.3, D 1.0 |
+| Q_N | 17.8 | 13.4 | sq 3.9, Q 3.8, VSS 3.1, VDD 1.3 |
+| sq | 26.1 | 20.6 | Q_N 3.9, Q 3.6, ct 2.3, VBN 2.1 |
+| sd | 16.4 | 14.5 | D_N 3.1, tail 2.9, VSS 2.3, D 2.1 |
+| tail | 17.0 | 15.7 | cks 3.5, sd 2.9, cks_n 2.7, VBN 2.4 |
+| cs | 16.5 | 16.6 | ct 4.6, CK_N 2.0 |
+| cks | 10.9 | 10.9 | |
+| cks_n | 9.7 | 9.7 | |
+
+In one-off ngspice runs of the divider at slow with the first drawing (not part of the repository), removing every capacitor on Q and Q_N raised the self-oscillation from 0.59 to 0.85 GHz, and removing those on sd, sq, tail, cs, ct and cm raised it to 0.65 GHz. Q and Q_N run over 23 um of merged pair and quad, so most of what is left on them lies along the finger rows. Folding the pair and the quad onto two rows in the double-height interior would halve that run, but two rows with their own bridges do not fit 0.9 um fingers, and rows that share their bridges leave one Metal2 track for the two gate nets of a unit.
+
 ## plk_bias_1
 
 The bias cell holds a half-circuit replica of the latch stack and a one-stage amplifier that drives VBN. The replica is the load XR1, the data device XM1 (gate on VDD), the clock device XM2 and the unit tail XM3. The divider XR2, XR3 and XR4 sets `ckh` at 0.81 VDD and `ref` at 0.709 VDD, which is k = 0.29. The amplifier is the pair XM4 (on `rep`) and XM5 (on `ref`) with the mirror XM6 and XM7, fed from XR5. XM8 is a MOS capacitor on VBN.
