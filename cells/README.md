@@ -496,6 +496,46 @@ The schematic figures are from `signoff sim signoff/plisk.toml BENCH --schematic
 
 After extraction the settled swing of the buffers falls by 26 to 29 mV at typ and 38 to 40 mV at slow, while the peak to peak stays within 4 mV of the schematic. The cause has not been traced yet. At slow the settled swing at the tenth buffer is 262 mV, 12 mV above the chain row's floor, so a row that read the settled swing would have little margin there.
 
+### The latch, the divider and the replica after the latch
+
+The latch changed the replica (its clock device and `ckh`) and the bias bench, whose unit tails now sit at the latch's tail drain in hold. The tables above were made before that change, on the commits named with them. The rows below were made again on the commit that closed the latch's issue, on the schematic with `signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER` and extracted with `signoff run signoff/plisk.toml` (`build/signoff/plisk/spec/values.csv`, the other figures in `spec/BENCH/CORNER/run.log` and `post.log`).
+
+| Bench | Figure | typ, sch | typ, ext | slow, sch | slow, ext | Row limit |
+|---|---|---|---|---|---|---|
+| plk_bias_1 | tail_ua (drains at the latch's tail in hold) | 224.8 | 223.5 | 183.1 | 181.7 | 150 to 280 |
+| plk_bias_1 | settle_ns | 15.6 | 15.6 | 25.9 | 26.3 | at most 200 |
+| chain10 | swing_mv | 384.0 | 381.4 | 318.4 | 316.7 | at least 250 |
+| chain10 | tail_match_pct | 1.30 | 0.79 | 1.02 | 1.70 | at most 5 |
+| plk_cmllat_1 | swing_mv (peak to peak) | 416.8 | 402.6 | 361.2 | 337.6 | 250 to 450 |
+| plk_cmllat_1 | settled_mv | 377.7 | 376.6 | 331.8 | 321.5 | |
+| plk_cmllat_1 | tail_ua, transparent / hold | 217.6 / 226.5 | 216.1 / 225.6 | 172.8 / 184.9 | 171.0 / 183.6 | 150 to 280 |
+| plk_cmllat_1 | supply_ua, transparent / hold | 440.6 / 452.4 | 436.4 / 449.9 | 345.7 / 360.9 | 341.6 / 358.1 | |
+| plk_cmllat_1 | regen_mv | 374.0 | 375.7 | 331.9 | 333.2 | at least 250 |
+| plk_cmllat_1 | regen_start_mv | 19.91, 19.98 | 19.98, 19.98 | 19.99, 19.99 | 19.99, 19.99 | 19 to 21 |
+| plk_cmllat_1 | delay_ck_rise_ps / fall | 128.9 / 137.9 | 190.7 / 206.6 | 138.8 / 169.7 | 209.0 / 260.1 | |
+| plk_cmllat_1 | delay_d_rise_ps / fall | 83.7 / 65.8 | 119.9 / 96.0 | 88.6 / 77.7 | 131.4 / 116.5 | |
+| headroom | data_pair_vds_mv | 366.3 | 368.9 | 386.7 | 389.2 | |
+| headroom | quad_vds_mv | 305.7 | 305.8 | 327.8 | 328.1 | |
+| headroom | clock_pair_vds_mv | 244.0 | 246.3 | 215.6 | 217.1 | |
+| headroom | tail_vds_mv | 231.4 | 223.2 | 164.3 | 158.9 | |
+| headroom | stage_pair_vds_mv | 110.6 | 103.0 | 161.1 | 153.3 | |
+| headroom | series_vds_mv | 196.4 | 198.6 | 209.9 | 211.7 | |
+| headroom | stage_tail_vds_mv | 262.0 | 255.9 | 164.4 | 161.1 | |
+| headroom | latch_tail_match_pct | 1.93 | 2.53 | 4.26 | 3.62 | at most 5 |
+| headroom | buffer_tail_match_pct | 1.28 | 0.76 | 0.69 | 1.16 | at most 5 |
+| headroom | c2d_tail_match_pct | 1.88 | 1.38 | 0.52 | 0.19 | at most 5 |
+| headroom | d2c_tail_match_pct | 7.40 | 6.81 | 9.89 | 9.44 | at most 5 |
+| divider | sof_ghz | 0.912 | 0.607 | 0.985 | 0.629 | at least 1.5 (stretch 4) |
+| divider | sof_fft_ghz | 0.912 | 0.607 | 0.985 | 0.629 | |
+| divider | sof_swing_mv | 243.8 | 243.5 | 168.9 | 168.1 | at least 150 |
+| divider | fmax_ghz | 4 | 2 | 3 | 2 | stretch, at least 8 |
+| divider | Q swing at a 2 GHz clock (mV) | 395.5 | 357.0 | 331.0 | 250.2 | |
+| divider | Q swing at a 3 GHz clock (mV) | 363.8 | 203.5 | 269.4 | 173.0 | |
+
+The least drain-source voltage of the stack lies across the tail at slow (158.9 mV extracted), and across the clock stage's pair at typ (103.0 mV), where the low level of `cks` sits near `cs`. The clock pair keeps 217 mV at slow.
+
+The divider misses the 1.5 GHz row at both corners, and the extracted ring is a third slower than the schematic's, mostly through the wiring on Q and Q_N (see plk_cmllat_1). At slow the extracted divider divides a 2 GHz clock with 0.25 mV to spare over 250 mV, so that figure may move with any change to the layout. The tail of `plk_d2c_1` with A high runs 7 to 10% above the replica's, past the 5% of review R3, while with A low it lies within 2%. Its pair pulls `o` towards its source only with A low, so its tail drain moves with the input state, and a series device would cut the A-low tail (see plk_d2c_1). The latch's tail lies 3.6% from the replica's at slow, extracted, in hold. Both open rows stand in `signoff/pending`.
+
 ### Compact frame against the full frame
 
 The full-frame figures are for the layout of `plk_cmlbuf_1` as it first landed (commit 927404d), 69 sites wide with its devices in the lower half of the row. They were made on a checkout of that commit with the benches of this commit copied in, with `signoff sim signoff/plisk.toml BENCH --corner CORNER` (extracted netlists). The compact figures are from the run above. The schematic does not change, so the schematic figures of the two layouts are the same.
@@ -583,6 +623,27 @@ The hold states are set for the operating point with `.ic` on the storage node t
 
 `benches/sg13g2_dlhq_1_divider.sp` builds the same divider from two `sg13g2_dlhq_1`. One `sg13g2_inv_1` inverts Q of latch 2 into D of latch 1, and a second `sg13g2_inv_1` drives the gate of latch 2 with the inverted clock. Q of latch 2 carries one `sg13g2_buf_4` input, the kit counterpart of the `plk_cmlbuf_1` input on the CML divider. The clock comes from a `sg13g2_buf_4` driven by an ideal source between 0 and VDD. For the self-oscillation run both clock nets are tied to VDD/2 through 0.1 ohm, the source sits at VDD/2, and the run lasts 40.25 ns so that the window from 20 ns holds at least two whole periods at slow. `divider.py --cmos` measures it at half of VDD and asks for a swing of 80% of VDD in place of 150 and 250 mV. With both gates at VDD/2, the kit divider rings at full swing like a three-stage ring oscillator. The `sg13g2_dlhq_1_*` rows in `signoff/plisk.toml` carry no limit and gate nothing.
 
+The kit's latch and divider were measured with the commands below, where BENCH is `sg13g2_dlhq_1` or `sg13g2_dlhq_1_divider`. The extracted columns agree with the rows that `signoff run signoff/plisk.toml` wrote to `values.csv`.
+
+```
+signoff sim signoff/plisk.toml BENCH --schematic --corner CORNER
+signoff sim signoff/plisk.toml BENCH --corner CORNER
+```
+
+| Bench | Figure | typ, sch | typ, ext | slow, sch | slow, ext |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | area_um2 | 30.84 | 30.84 | 30.84 | 30.84 |
+| sg13g2_dlhq_1 | delay_gate_rise_ps / fall | 166.5 / 167.9 | 178.1 / 188.3 | 262.6 / 268.0 | 286.0 / 305.4 |
+| sg13g2_dlhq_1 | delay_d_rise_ps / fall | 185.2 / 158.9 | 191.3 / 165.9 | 291.2 / 251.7 | 306.1 / 267.2 |
+| sg13g2_dlhq_1 | average_ua, 1 GHz clock, Q toggling | 31.2 | 36.6 | 27.5 | 32.8 |
+| sg13g2_dlhq_1 | clock_average_ua, D held low | 12.4 | 16.2 | 10.9 | 14.5 |
+| sg13g2_dlhq_1 | static current, four states (nA) | 0.25 to 0.31 | 0.24 to 0.31 | 1.27 to 1.95 | 1.27 to 1.94 |
+| sg13g2_dlhq_1_divider | sof_ghz, gates at VDD/2 | 0.875 | 0.855 | 0.498 | 0.480 |
+| sg13g2_dlhq_1_divider | sof_swing_mv | 1278 | 1264 | 1149 | 1137 |
+| sg13g2_dlhq_1_divider | fmax_ghz | 2 | 2 | 1 | 1 |
+
+Above its highest clock the kit divider divides by 3, and the CML divider falls back to a ring near its self-oscillation.
+
 ### Reading across
 
 | Cell | Area (um2) | Delay, larger edge, typ sch / ext (ps) | Delay, larger edge, slow sch / ext (ps) | Supply current, typ sch / ext (uA) | Supply current, slow sch / ext (uA) |
@@ -593,9 +654,22 @@ The hold states are set for the operating point with `.ic` on the storage node t
 | plk_c2d_1, A from sg13g2_buf_4, into two plk_cmlbuf_1 inputs | 87.09 | 78.4 / 99.3 | 112.0 / 140.1 | 224.7 / 223.5 | 176.3 / 175.3 |
 | sg13g2_buf_4, into two sg13g2_dfrbp_1 clock pins, 1 GHz | 14.52 | 67.6 / 67.3 | 107.5 / 109.4 | 34.8 / 34.6 | 30.1 / 30.5 |
 | plk_d2c_1, A from plk_cmlbuf_1, into two sg13g2_dfrbp_1 clock pins, 1 GHz | 103.42 | 136.5 / 160.5 | 193.7 / 239.2 | 249.0 / 247.6 | 204.2 / 204.3 |
+| sg13g2_dlhq_1, GATE to Q, Q on two sg13g2_buf_4 inputs, 1 GHz clock | 30.84 | 167.9 / 188.3 | 268.0 / 305.4 | 31.2 / 36.6 | 27.5 / 32.8 |
+| plk_cmllat_1, CK to Q, Q on two plk_cmlbuf_1 inputs | 259.46 | 137.9 / 206.6 | 169.7 / 260.1 | 452.4 / 449.9 | 360.9 / 358.1 |
+| sg13g2_dlhq_1, D to Q | 30.84 | 185.2 / 191.3 | 291.2 / 306.1 | | |
+| plk_cmllat_1, D to Q | 259.46 | 83.7 / 119.9 | 88.6 / 131.4 | | |
 
 The current of `sg13g2_buf_4` is its average at 1 Gb/s, and that of `plk_cmlbuf_1` is its tail current, which does not depend on the data rate. After extraction the compact CML buffer is 5.7 times the area of the kit buffer, 3% faster at typ and 33% faster at slow, and it draws 12 times its 1 Gb/s current at typ and 11 times at slow. The CML delay is nearly flat over the corners, because the swing and so R_L C track the supply through the replica bias, while the kit buffer slows by 62% at slow.
 
 The current of `plk_c2d_1` is its tail current. That of `plk_d2c_1` and of `sg13g2_buf_4` into the flops is the average supply current with a 1 GHz clock, and the tail of `plk_d2c_1` is most of it. `plk_c2d_1` is the kit buffer's function with a CML output. It takes 6.0 times the area of `sg13g2_buf_4`, is 45% slower at typ and 26% slower at slow, and draws 12 times the current at typ. `plk_d2c_1` in place of `sg13g2_buf_4` in front of two flop clock pins takes 7.1 times the area, is 2.4 times slower at typ and 2.2 times at slow, and draws 7 times the current at 1 GHz. Its delay is that of the mirror node `o`, which swings about 1 V on the tail current alone.
 
-The comparisons of `sg13g2_mux2_1` and of a divider of two `sg13g2_dlhq_1` are not built yet and stand in `signoff/pending`.
+The current of `plk_cmllat_1` is the whole supply current of the cell in hold (its two tails), which does not depend on the clock. That of `sg13g2_dlhq_1` is its average with a 1 GHz clock and Q toggling. After extraction the CML latch takes 8.4 times the area of `sg13g2_dlhq_1` and draws 12 times its current at typ and 11 times at slow. From the clock it is 10% slower at typ and 15% faster at slow, and from D it is 37% and 57% faster. Its delays are those of the layout: on the schematic the latch is 1.4 and 1.6 times faster from the clock. The CML delays are timed between the middles of the settled CML swings, and the kit's at 50% of VDD.
+
+| Divider | Area (um2) | Highest clock, typ sch / ext (GHz) | Highest clock, slow sch / ext (GHz) | Supply current, typ / slow, ext (uA) |
+|---|---|---|---|---|
+| two sg13g2_dlhq_1 and two sg13g2_inv_1 | 67.44 | 2 / 2 | 1 / 1 | |
+| two plk_cmllat_1 | 518.92 | 4 / 2 | 3 / 2 | 900 / 716 |
+
+The CML divider's current is twice the latch's supply current in hold, extracted, and it does not depend on the clock. The kit divider's current was not measured. The listed clocks are 1, 2, 3, 4, 5, 6, 8, 10 and 12 GHz, so each figure is the last listed clock that divides. At slow both dividers divide 1 GHz after extraction, and only the CML one divides 2 GHz, with 0.25 mV to spare.
+
+The comparison of `sg13g2_mux2_1` is not built yet and stands in `signoff/pending`.
