@@ -663,11 +663,11 @@ The current of `sg13g2_buf_4` is its average at 1 Gb/s, and that of `plk_cmlbuf_
 
 The current of `plk_c2d_1` is its tail current. That of `plk_d2c_1` and of `sg13g2_buf_4` into the flops is the average supply current with a 1 GHz clock, and the tail of `plk_d2c_1` is most of it. `plk_c2d_1` is the kit buffer's function with a CML output. It takes 6.0 times the area of `sg13g2_buf_4`, is 45% slower at typ and 26% slower at slow, and draws 12 times the current at typ. `plk_d2c_1` in place of `sg13g2_buf_4` in front of two flop clock pins takes 7.1 times the area, is 2.4 times slower at typ and 2.2 times at slow, and draws 7 times the current at 1 GHz. Its delay is that of the mirror node `o`, which swings about 1 V on the tail current alone.
 
-The current of `plk_cmllat_1` is the whole supply current of the cell in hold (its two tails), which does not depend on the clock. That of `sg13g2_dlhq_1` is its average with a 1 GHz clock and Q toggling. After extraction the CML latch takes 8.4 times the area of `sg13g2_dlhq_1` and draws 12 times its current at typ and 11 times at slow. From the clock it is 10% slower at typ and 15% faster at slow, and from D it is 37% and 57% faster. Its delays are those of the layout: on the schematic the latch is 1.4 and 1.6 times faster from the clock. The CML delays are timed between the middles of the settled CML swings, and the kit's at 50% of VDD.
+The current of `plk_cmllat_1` is the whole supply current of the cell in hold (its two tails), which does not depend on the clock. That of `sg13g2_dlhq_1` is its average with a 1 GHz clock and Q toggling. After extraction the CML latch takes 8.4 times the area of `sg13g2_dlhq_1` and draws 12 times its current at typ and 11 times at slow. From the clock it is 10% slower at typ and 15% faster at slow, and from D it is 37% and 57% faster. Most of the CML latch's delay from the clock is its layout's: on the schematic it is 1.2 times (typ) and 1.6 times (slow) faster from the clock than the kit latch's schematic. The CML delays are timed between the middles of the settled CML swings, and the kit's at 50% of VDD.
 
 | Divider | Area (um2) | Highest clock, typ sch / ext (GHz) | Highest clock, slow sch / ext (GHz) | Supply current, typ / slow, ext (uA) |
 |---|---|---|---|---|
-| two sg13g2_dlhq_1 and two sg13g2_inv_1 | 67.44 | 2 / 2 | 1 / 1 | |
+| two sg13g2_dlhq_1 and two sg13g2_inv_1 | 72.58 | 2 / 2 | 1 / 1 | |
 | two plk_cmllat_1 | 518.92 | 4 / 2 | 3 / 2 | 900 / 716 |
 
 The CML divider's current is twice the latch's supply current in hold, extracted, and it does not depend on the clock. The kit divider's current was not measured. The listed clocks are 1, 2, 3, 4, 5, 6, 8, 10 and 12 GHz, so each figure is the last listed clock that divides. At slow both dividers divide 1 GHz after extraction, and only the CML one divides 2 GHz, with 0.25 mV to spare.
