@@ -61,23 +61,26 @@ def area(*arguments):
     return result
 
 
+def check_edges(found, rise_name, fall_name, larger_name, r_up, r_down, capacitance):
+    """Both edges against ln 2 R C within 0.5 ps, and the larger one against both; return the printed edges."""
+    rise = math.log(2) * r_up * capacitance * 1e12
+    fall = math.log(2) * r_down * capacitance * 1e12
+    assert found[rise_name] == pytest.approx(rise, abs=0.5)
+    assert found[fall_name] == pytest.approx(fall, abs=0.5)
+    edges = found[rise_name], found[fall_name]
+    assert found[larger_name] == pytest.approx(max(edges), abs=1e-3)
+    assert found[larger_name] == pytest.approx(max(rise, fall), abs=0.5)
+    return edges
+
+
 # Delay
 
 @pytest.mark.parametrize("r_up, r_down", [(2000, 1000), (1000, 2000)])
 def test_larger_and_mean_delay_in_either_order(tmp_path, r_up, r_down):
     found, _ = run(tmp_path, "kitbuf_switched.sp", r_up=r_up, r_down=r_down, **SWITCHED)
     for load, fanout in LOADS.items():
-        # Take the hand values, ln 2 R C
         capacitance = SWITCHED["c_out"] + fanout * SWITCHED["c_in"]
-        rise = math.log(2) * r_up * capacitance * 1e12
-        fall = math.log(2) * r_down * capacitance * 1e12
-        assert found[f"{load}_rise_ps"] == pytest.approx(rise, abs=0.5)
-        assert found[f"{load}_fall_ps"] == pytest.approx(fall, abs=0.5)
-
-        # Check the picks against the printed edges
-        edges = found[f"{load}_rise_ps"], found[f"{load}_fall_ps"]
-        assert found[f"{load}_delay_ps"] == pytest.approx(max(edges), abs=1e-3)
-        assert found[f"{load}_delay_ps"] == pytest.approx(max(rise, fall), abs=0.5)
+        edges = check_edges(found, f"{load}_rise_ps", f"{load}_fall_ps", f"{load}_delay_ps", r_up, r_down, capacitance)
         assert found[f"{load}_mean_ps"] == pytest.approx(sum(edges) / 2, abs=1e-3)
 
     # Check the flop load the same way
@@ -125,12 +128,13 @@ def test_static_current_in_each_state(tmp_path, i_low, i_high):
 
 # Area from LEF
 
-def test_kit_buffer_area():
+@pytest.mark.parametrize("cell, width", [("sg13g2_buf_4", 3.84), ("sg13g2_dlhq_1", 8.16)])
+def test_kit_area(cell, width):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
-    result = area("sg13g2_buf_4")
+    result = area(cell)
     assert result.returncode == 0
-    assert figures(result.stdout) == {"width_um": 3.84, "area_um2": pytest.approx(14.5152, abs=1e-6)}
+    assert figures(result.stdout) == {"width_um": width, "area_um2": pytest.approx(width * 3.78, abs=1e-6)}
 
 
 def test_case_area():
@@ -184,12 +188,8 @@ def test_latch_delays_and_currents_in_either_order(tmp_path, r_up, r_down, leaks
     # Take ln 2 R C into the latch's own output and two buffer inputs, from GATE and from D alike
     capacitance = LATCHED["c_out"] + LATCH_LOAD
     for path in ("gate", "d"):
-        rise = math.log(2) * r_up * capacitance * 1e12
-        fall = math.log(2) * r_down * capacitance * 1e12
-        assert found[f"delay_{path}_rise_ps"] == pytest.approx(rise, abs=0.5)
-        assert found[f"delay_{path}_fall_ps"] == pytest.approx(fall, abs=0.5)
-        edges = found[f"delay_{path}_rise_ps"], found[f"delay_{path}_fall_ps"]
-        assert found[f"delay_{path}_ps"] == pytest.approx(max(edges), abs=1e-3)
+        check_edges(found, f"delay_{path}_rise_ps", f"delay_{path}_fall_ps", f"delay_{path}_ps", r_up, r_down,
+                    capacitance)
 
     # Charge the inner clock node once a clock period, and Q once every two
     clock = LATCHED["c_clock"] * 1.2 * CLOCK_HZ
@@ -215,11 +215,3 @@ def test_garbled_latch_fails(tmp_path):
     status, output = simulate_latch(tmp_path, "dlhq_garbled.sp")
     assert status != 0
     assert not set(LATCH_DELAYS) & set(figures(output))
-
-
-def test_kit_latch_area():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    result = area("sg13g2_dlhq_1")
-    assert result.returncode == 0
-    assert figures(result.stdout) == {"width_um": 8.16, "area_um2": pytest.approx(30.8448, abs=1e-6)}
