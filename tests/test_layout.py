@@ -224,7 +224,7 @@ def test_device_that_the_layout_cannot_hold_fails(tmp_path, cell, old, new, word
 
 
 def test_odd_finger_count_fails(tmp_path):
-    path = edited(tmp_path, "plk_bias_1", "w=4.8u l=0.13u ng=6", "w=4.8u l=0.13u ng=5")
+    path = edited(tmp_path, "plk_bias_1", "w=7.2u l=0.13u ng=8", "w=7.2u l=0.13u ng=9")
     with pytest.raises(layout.LayoutError) as error:
         layout.build("plk_bias_1", path, tmp_path)
     print(error.value, flush=True)

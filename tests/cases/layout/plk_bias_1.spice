@@ -3,10 +3,10 @@
 .subckt plk_bias_1 VBN VDD VSS
 XR1 VDD rep VSS rppd w=0.5e-6 l=3.0e-6 m=1 b=0
 XM1 rep VDD rs VSS sg13_lv_nmos w=8.8u l=0.13u ng=10 m=1
-XM2 rs ckh rt VSS sg13_lv_nmos w=4.8u l=0.13u ng=6 m=1
+XM2 rs ckh rt VSS sg13_lv_nmos w=7.2u l=0.13u ng=8 m=1
 XM3 rt VBN VSS VSS sg13_lv_nmos w=19.8u l=0.3u ng=22 m=1
-XR2 VDD ckh VSS rppd w=0.5e-6 l=3.78e-6 m=1 b=0
-XR3 ckh ref VSS rppd w=0.5e-6 l=4.75e-6 m=1 b=0
+XR2 VDD ckh VSS rppd w=0.5e-6 l=5.6e-6 m=1 b=0
+XR3 ckh ref VSS rppd w=0.5e-6 l=2.93e-6 m=1 b=0
 XR4 ref VSS VSS rppd w=0.5e-6 l=21.80e-6 m=1 b=0
 XM6 amp amp VDD VDD sg13_lv_pmos w=8.0u l=0.5u ng=10 m=1
 XM7 VBN amp VDD VDD sg13_lv_pmos w=8.0u l=0.5u ng=10 m=1
