@@ -52,13 +52,13 @@ What is not met or not built yet stands in `signoff/pending`, one row each with 
 
 `.ci/run` installs the Debian packages that it uses, checks that the tools, the kit and the flow's `ihp-sg13g2` platform are on the machine, prints `signoff/pending` and calls `make test`. Every step of `make test` prints its wall time and the CPU time of all its processes, and CI ends with its own total of both. `make test` is stopped after 55 minutes, so that CI ends within its 60-minute limit, and a run that is stopped fails.
 
-CI needs 8 cores. These times are from `HOME=$(mktemp -d) bash .ci/run` on a clean clone with the four cells of this commit, once on all 8 cores and once under `taskset -c 0-3`.
+CI needs 8 cores. These times are from `HOME=$(mktemp -d) bash .ci/run` on a clean clone with the five cells of this commit, once on all 8 cores and once under `taskset -c 0-3`.
 
 | Cores | Netlists and layouts (s) | pytest (s) | signoff run, wall (s) | signoff run, CPU (s) | Whole CI, wall (s) | Whole CI, CPU (s) |
 |---|---|---|---|---|---|---|
-| 8 | 1 | 50 | 502 | 2902 | 581 | 2979 |
-| 4 (`taskset -c 0-3`) | 1 | 47 | 741 | 2637 | 814 | 2710 |
+| 8 | 1 | 56 | 451 | 2676 | 528 | 2751 |
+| 4 (`taskset -c 0-3`) | 1 | 59 | 799 | 2773 | 877 | 2850 |
 
-The spec runs of `signoff run` are pooled over the cores, so that step takes about the larger of its longest run and its CPU time over the cores. In the 8-core run the longest runs were `chain10` at typ (358 s from the start of its deck to the end of its log), `chain10` at slow (322 s) and `plk_cmlbuf_1_rate` at typ (307 s), and the 20 spec runs took 2,916 s between them.
+The spec runs of `signoff run` are pooled over the cores, so that step takes about the larger of its longest run and its CPU time over the cores. In the 4-core run the longest runs were `plk_cmllat_1` at slow (282 s from the start of its deck to the end of its log), `plk_cmllat_1` at typ (269 s) and `plk_cmlbuf_1_rate` at typ (255 s), and the 30 spec runs took 3,010 s between them.
 
-The 4-core run closes today, but several planned benches are not built yet, so it does not show that CI closes on 4 cores. As an estimate, each of the seven cells still to be drawn brings a bench whose four-buffer driver makes it about as long as that of `plk_cmlbuf_1` (about 280 s a corner), and the headroom, regeneration, divider and two comparison benches bring about 200 s a corner each. That adds about 5,900 s to the spec runs, about 8,800 s in all, or about 37 minutes on 4 cores before characterisation (15 minutes on 4 cores in the architecture's budget). On 8 cores it comes to about 18 minutes. CI therefore needs 8 cores until a 4-core run with every planned bench is measured to close, which stands in `signoff/pending` as `library:review:C1_four_cores`.
+The 4-core run closes today, but the six cells of the second group and the comparison of `sg13g2_mux2_1` are not built yet, so it does not show that CI closes on 4 cores. As an estimate, each of those cells brings a bench about as long as that of `plk_cmllat_1` (about 280 s a corner), and the comparison about 150 s a corner. That adds about 3,700 s to the spec runs, about 6,700 s in all, or about 28 minutes of spec runs on 4 cores and 31 minutes of CI before characterisation (15 minutes on 4 cores in the architecture's budget). On 8 cores it comes to about 16 minutes of CI. CI therefore needs 8 cores until a 4-core run with every planned bench is measured to close, which stands in `signoff/pending` as `library:review:C1_four_cores`.
