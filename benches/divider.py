@@ -59,17 +59,8 @@ def read(path, names):
 
 
 def crossings(times, signal, rising=None):
-    """Times at which signal crosses zero, interpolated, in one direction or both."""
-    found = []
-    for index in range(len(times) - 1):
-        before, after = signal[index], signal[index + 1]
-        if (before < 0) == (after < 0):
-            continue
-        if rising is not None and (after >= 0) != rising:
-            continue
-        fraction = -before / (after - before)
-        found.append(times[index] + fraction * (times[index + 1] - times[index]))
-    return found
+    """Times at which signal crosses zero, in one direction or both."""
+    return [time for time, up in wrdata.crossings(times, signal) if rising is None or up == rising]
 
 
 def within(times, values, start, end):

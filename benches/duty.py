@@ -22,18 +22,6 @@ def read(path):
     return columns
 
 
-def crossings(times, signal, level):
-    """(time, rising) of every crossing of level, interpolated between points."""
-    found = []
-    for index in range(len(times) - 1):
-        low, high = signal[index], signal[index + 1]
-        if (low < level) == (high < level):
-            continue
-        fraction = (level - low) / (high - low)
-        found.append((times[index] + fraction * (times[index + 1] - times[index]), high >= level))
-    return found
-
-
 def area(times, signal, start, end):
     """Integral of the piecewise-linear signal from start to end."""
     def at(moment):
@@ -52,7 +40,7 @@ def measure(times, signal, supply):
     vdd = sum(supply) / len(supply)
     if vdd <= 0:
         raise DutyError(f"supply averages {vdd} V")
-    edges = crossings(times, signal, vdd / 2)
+    edges = wrdata.crossings(times, signal, vdd / 2)
     if not edges:
         raise DutyError(f"the signal never crosses {vdd / 2:.4g} V")
 

@@ -1,4 +1,4 @@
-"""ngspice wrdata files"""
+"""ngspice wrdata files and their crossings"""
 
 import math
 from pathlib import Path
@@ -46,3 +46,15 @@ def read(path):
         if after <= before:
             raise WrdataError(f"{path}: time does not increase at line {number}")
     return names, columns
+
+
+def crossings(times, signal, level=0.0):
+    """(time, rising) of every crossing of level, interpolated between points."""
+    found = []
+    for index in range(len(times) - 1):
+        low, high = signal[index], signal[index + 1]
+        if (low < level) == (high < level):
+            continue
+        fraction = (level - low) / (high - low)
+        found.append((times[index] + fraction * (times[index + 1] - times[index]), high >= level))
+    return found
