@@ -12,7 +12,7 @@ Every CML pin swings from VDD (high) down by the library swing (low), so any CML
 
 `plk_cmllat_1` is a D latch that is transparent while CK is high. Its CK and CK_N pins take the library level like every other CML input, because the cell shifts the clock down inside. Two latches clocked on swapped clock pins make a static divider by two. The divider's highest clock and its self-oscillation are given in `cells/README.md`, with the runs that measured them. Note that the self-oscillation stays under the specification's 1.5 GHz, which stands open in `signoff/pending`.
 
-You enter and leave the CML domain through the conversion cells. `plk_c2d_1` takes a rail-to-rail CMOS signal on A, like any kit input, and gives a CML pair that follows it. `plk_d2c_1` takes a CML pair and drives a rail-to-rail CMOS X that follows A, strong enough for the clock pins of kit flops. Its duty cycle at 1 GHz into four `sg13g2_dfrbp_1` clock pins is held between 40% and 60% by the specification. The swing is set by `plk_bias_1`, which holds the product of tail current and load at k VDD. The value of k and the swing that a chain of buffers settles to are given in `cells/README.md`, with the runs that measured them.
+You enter and leave the CML domain through the conversion cells. `plk_c2d_1` takes a rail-to-rail CMOS signal on A, like any kit input, and gives a CML pair that follows it. `plk_d2c_1` takes a CML pair and drives a rail-to-rail CMOS X that follows A, strong enough for the clock pins of kit flops. Its duty cycle at 1 GHz into four `sg13g2_dfrbp_1` clock pins is held between 40% and 60% by the specification. The swing is set by `plk_bias_1`, which holds the product of tail current and load near k VDD at typ and slow. With fast transistors its amplifier runs out of headroom, so the swing rises past 450 mV, and at 1.32 V with low-resistance rppd the tail current rises past 280 uA. The value of k and the swing that a chain of buffers settles to are given in `cells/README.md`, with the runs that measured them.
 
 ## Bias
 
